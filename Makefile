@@ -1,0 +1,45 @@
+# boxwood-sar build
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists rtl test signoff clean
+
+all: netlists rtl
+
+# netlist each leaf cell on its own
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: cells/%.sch $(wildcard cells/*.sym) tools/netlist_cell.sh
+	@mkdir -p build/xschem
+	sh tools/netlist_cell.sh $* $(XSCHEMRC) $@
+
+clean:
+	rm -rf build
+
+# logic for d_cosim
+rtl: build/rtl/sar_logic.vvp
+
+build/rtl/sar_logic.vvp: rtl/sar_logic.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+# project tests
+test: all
+	python3 -m pytest -q tests
+
+# sign-off, then the open items
+signoff: all
+	signoff run signoff/adc.toml; status=$$?; echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+check: test signoff
+
+# a few conversions at the typical corner
+demo: all
+	signoff sim signoff/adc.toml adc_dc --corner tt
+
+-include mk/*.mk

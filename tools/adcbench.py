@@ -1,0 +1,95 @@
+# Whole-ADC transient runner for the command benches
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import adcmeas
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD_NS = 1000.0 / 12.0
+CONVERSION_NS = 24 * PERIOD_NS
+RELEASE_NS = 200.0
+FIRST_CONVERSION_NS = 2375.1
+VCM = 0.6
+BIT_NAMES = [f"dout{i}" for i in range(9, -1, -1)]
+INNER = {
+    "sp": "xadc.xint.sp", "sm": "xadc.xint.sm", "vcmi": "xadc.vcmi",
+    "outp": "xadc.xint.outp", "outm": "xadc.xint.outm",
+}
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def probe(name):
+    if name.startswith("i("):
+        return name
+    return f"v({INNER.get(name, name)})"
+
+
+def conversion_start_ns(index):
+    """Start of conversion index (0 is the first after the wake-up wait)."""
+    return FIRST_CONVERSION_NS + CONVERSION_NS * index
+
+
+def differential_pwl(levels, sign):
+    """Input pin level for a list of differential inputs, one per conversion from the first."""
+    points = ["0", f"{VCM + sign * levels[0] / 2:.6f}"]
+    for index in range(1, len(levels)):
+        change = conversion_start_ns(index) - 875.0
+        points += [f"{change:.1f}n", f"{VCM + sign * levels[index - 1] / 2:.6f}",
+                   f"{change + 20:.1f}n", f"{VCM + sign * levels[index] / 2:.6f}"]
+    return " ".join(points)
+
+
+def run(name, sources, stop_ns, probes, tcq="0.3n"):
+    """Write the deck into SIGNOFF_DIR, run ngspice and return the probed columns."""
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    harness = (ROOT / "benches" / "adc_harness.inc").read_text().replace("$ROOT", str(ROOT))
+    (folder / "harness.inc").write_text(harness)
+    vectors = " ".join(probe(p) for p in probes)
+    deck = f"""* whole ADC, {name}
+.include {os.environ['SIGNOFF_HEADER']}
+.include {os.environ['SIGNOFF_NETLIST']}
+.include {ROOT}/netlist/adc_analog.spice
+.param vcm={VCM} tcq={tcq}
+.include {folder}/harness.inc
+{sources}
+.tran 5n {stop_ns:.0f}n
+.control
+set num_threads=1
+set xtrtol=7
+run
+wrdata {folder}/{name}.txt {vectors}
+.endc
+.end
+"""
+    (folder / f"{name}.sp").write_text(deck)
+    print(f"{name}: simulating to {stop_ns / 1000:.1f} us", file=sys.stderr)
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    if result.returncode != 0 or "simulation(s) aborted" in text or "Timestep too small" in text:
+        raise SimulationError(f"ngspice failed, see {folder}/{name}.log")
+    return adcmeas.read_columns(folder / f"{name}.txt", probes)
+
+
+def codes(columns, dvdd):
+    return adcmeas.codes_at_strobes(columns["time"], [columns[b] for b in BIT_NAMES], columns["valid"], 0.5 * dvdd)
+
+
+def average(columns, name, start_ns, end_ns):
+    time = columns["time"]
+    mask = (time >= start_ns * 1e-9) & (time <= end_ns * 1e-9)
+    if mask.sum() < 2:
+        raise adcmeas.MeasurementError(f"no samples of {name} between {start_ns} and {end_ns} ns")
+    return float(np.trapezoid(columns[name][mask], time[mask]) / (time[mask][-1] - time[mask][0]))
+
+
+def at(columns, name, time_ns):
+    return float(np.interp(time_ns * 1e-9, columns["time"], columns[name]))
