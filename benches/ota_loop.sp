@@ -99,20 +99,29 @@ xcsm storem 0 cap_cmim w=40u l=40u m=1
 * the switches that are on would carry them off in an operating point. These
 * bench resistors stand for the last autozero: 10 Mohm to the reference, and
 * 1 Gohm across each CINT so that the differential output has a DC level.
-* Their poles lie below 2 kHz, far under the crossovers, and the OTA gain is
-* read at its own terminals.
-rholdsump sump vcmi 10meg
-rholdsumm summ vcmi 10meg
+* Their poles lie below 2 kHz, far under the crossovers. CS is held through
+* 10 kohm while it sits on the auxiliary gate, since the off autozero switch
+* would otherwise feed the output back to that gate below 100 Hz.
+rholdsump sump stimulusp 10meg
+rholdsumm summ stimulusm 10meg
 rholdintp outp summ 1g
 rholdintm outm sump 1g
 rholdstorep storep vcm 10meg
 rholdstorem storem vcm 10meg
+
+* gain stimulus, in series with the summing node hold resistors
+* The OTA gain is read in its own run, with the probes at zero, because a
+* voltage injection lifts the load off the output when the loop gain is high.
+vstimulusp stimulusp vcmi dc 0 ac 0
+vstimulusm stimulusm vcmi dc 0 ac 0
 
 .control
 set num_threads=1
 
 * integrate
 alter vintegrate dc = 1
+alter @rholdstorep[resistance] = 10e3
+alter @rholdstorem[resistance] = 10e3
 op
 let iavdd_ota_ua = -i(vavdd)*1e6
 let iavdd_cmfb_ua = -i(vavddcmfb)*1e6
@@ -160,8 +169,17 @@ ac dec 40 10 3g
 alter @vprobep[acmag] = 0
 alter @vprobem[acmag] = 0
 
+* differential stimulus for the gain
+alter @vstimulusp[acmag] = 1
+alter @vstimulusm[acmag] = 1
+alter @vstimulusm[acphase] = 180
+ac dec 40 10 3g
+alter @vstimulusp[acmag] = 0
+alter @vstimulusm[acmag] = 0
+alter @vstimulusm[acphase] = 0
+
 * stop if an analysis was lost, since the loop gains read plots by name
-strcmp plotcheck $curplot ac4
+strcmp plotcheck $curplot ac5
 if $plotcheck <> 0
   echo "ERROR: an analysis of the integrate runs is missing"
   quit 1
@@ -169,7 +187,8 @@ end
 
 * integrate, differential loop by double injection
 * Middlebrook's voltage and current loop gains combine into the return ratio
-* T = (Tv Ti - 1)/(Tv + Ti + 2), which holds with loading on both sides.
+* T = (Tv Ti - 1)/(Tv + Ti + 2), which needs no assumption about the loading
+* on either side of the probe.
 let vx = (ac1.v(otap)-ac1.v(otam))/2
 let ix = (ac2.i(vprobep)-ac2.i(vprobem))/2
 let tv = -vx/(vx+1)
@@ -219,8 +238,8 @@ if (cm_pm_int_deg < 0) | (cm_pm_int_deg > 180)
   quit 1
 end
 
-* integrate, OTA gain at 10 Hz from its own terminals
-let gainint = (ac1.v(otap)-ac1.v(otam))/(ac1.v(sump)-ac1.v(summ))
+* integrate, OTA gain at 10 Hz with the loop closed
+let gainint = (ac5.v(otap)-ac5.v(otam))/(ac5.v(sump)-ac5.v(summ))
 if real(gainint[0]) < 1
   echo "ERROR: OTA gain lost or inverted in integrate"
   quit 1
@@ -274,16 +293,25 @@ ac dec 40 10 3g
 alter @vprobep[acmag] = 0
 alter @vprobem[acmag] = 0
 
+* differential stimulus for the gain
+alter @vstimulusp[acmag] = 1
+alter @vstimulusm[acmag] = 1
+alter @vstimulusm[acphase] = 180
+ac dec 40 10 3g
+alter @vstimulusp[acmag] = 0
+alter @vstimulusm[acmag] = 0
+alter @vstimulusm[acphase] = 0
+
 * check the plot count
-strcmp plotcheck $curplot ac8
+strcmp plotcheck $curplot ac10
 if $plotcheck <> 0
   echo "ERROR: an analysis of the hold runs is missing"
   quit 1
 end
 
 * hold, differential loop by double injection
-let vx = (ac5.v(otap)-ac5.v(otam))/2
-let ix = (ac6.i(vprobep)-ac6.i(vprobem))/2
+let vx = (ac6.v(otap)-ac6.v(otam))/2
+let ix = (ac7.i(vprobep)-ac7.i(vprobem))/2
 let tv = -vx/(vx+1)
 let ti = -(1+ix)/ix
 let thold = (tv*ti-1)/(tv+ti+2)
@@ -307,8 +335,8 @@ if (pm_hold_deg < 0) | (pm_hold_deg > 180)
 end
 
 * hold, common-mode loop by double injection
-let vx = (ac8.v(otap)+ac8.v(otam))/2
-let ix = (ac7.i(vprobep)+ac7.i(vprobem))/2
+let vx = (ac9.v(otap)+ac9.v(otam))/2
+let ix = (ac8.i(vprobep)+ac8.i(vprobem))/2
 let tv = -vx/(vx+1)
 let ti = -(1+ix)/ix
 let chold = (tv*ti-1)/(tv+ti+2)
@@ -331,8 +359,8 @@ if (cm_pm_hold_deg < 0) | (cm_pm_hold_deg > 180)
   quit 1
 end
 
-* hold, OTA gain at 10 Hz from its own terminals
-let gainhold = (ac5.v(otap)-ac5.v(otam))/(ac5.v(sump)-ac5.v(summ))
+* hold, OTA gain at 10 Hz with the loop closed
+let gainhold = (ac10.v(otap)-ac10.v(otam))/(ac10.v(sump)-ac10.v(summ))
 if real(gainhold[0]) < 1
   echo "ERROR: OTA gain lost or inverted in hold"
   quit 1
@@ -343,6 +371,8 @@ set gain_hold_db = $&gain_hold_db
 * autozero
 alter vhold dc = 0
 alter vautozero dc = 1
+alter @rholdstorep[resistance] = 10e6
+alter @rholdstorem[resistance] = 10e6
 op
 let outcm_az_mv = 1000*(v(otap)+v(otam))/2
 let sumcm_az_mv = 1000*(v(sump)+v(summ))/2
@@ -387,15 +417,15 @@ alter @vprobep[acmag] = 0
 alter @vprobem[acmag] = 0
 
 * check the plot count
-strcmp plotcheck $curplot ac12
+strcmp plotcheck $curplot ac14
 if $plotcheck <> 0
   echo "ERROR: an analysis of the autozero runs is missing"
   quit 1
 end
 
 * autozero, differential loop by double injection
-let vx = (ac9.v(otap)-ac9.v(otam))/2
-let ix = (ac10.i(vprobep)-ac10.i(vprobem))/2
+let vx = (ac11.v(otap)-ac11.v(otam))/2
+let ix = (ac12.i(vprobep)-ac12.i(vprobem))/2
 let tv = -vx/(vx+1)
 let ti = -(1+ix)/ix
 let taz = (tv*ti-1)/(tv+ti+2)
@@ -419,8 +449,8 @@ if (pm_az_deg < 0) | (pm_az_deg > 180)
 end
 
 * autozero, common-mode loop by double injection
-let vx = (ac12.v(otap)+ac12.v(otam))/2
-let ix = (ac11.i(vprobep)+ac11.i(vprobem))/2
+let vx = (ac14.v(otap)+ac14.v(otam))/2
+let ix = (ac13.i(vprobep)+ac13.i(vprobem))/2
 let tv = -vx/(vx+1)
 let ti = -(1+ix)/ix
 let caz = (tv*ti-1)/(tv+ti+2)
@@ -444,7 +474,7 @@ if (cm_pm_az_deg < 0) | (cm_pm_az_deg > 180)
 end
 
 * auxiliary path polarity, which the autozero loop needs
-let auxgain = (ac9.v(otap)-ac9.v(otam))/(ac9.v(auxp)-ac9.v(auxm))
+let auxgain = (ac11.v(otap)-ac11.v(otam))/(ac11.v(auxp)-ac11.v(auxm))
 if real(auxgain[0]) < 1
   echo "ERROR: auxiliary gain lost or inverted"
   quit 1
@@ -497,15 +527,15 @@ alter @vprobep[acmag] = 0
 alter @vprobem[acmag] = 0
 
 * check the plot count
-strcmp plotcheck $curplot ac16
+strcmp plotcheck $curplot ac18
 if $plotcheck <> 0
   echo "ERROR: an analysis of the first autozero runs is missing"
   quit 1
 end
 
 * first autozero, differential loop by double injection
-let vx = (ac13.v(otap)-ac13.v(otam))/2
-let ix = (ac14.i(vprobep)-ac14.i(vprobem))/2
+let vx = (ac15.v(otap)-ac15.v(otam))/2
+let ix = (ac16.i(vprobep)-ac16.i(vprobem))/2
 let tv = -vx/(vx+1)
 let ti = -(1+ix)/ix
 let tfirst = (tv*ti-1)/(tv+ti+2)
@@ -529,8 +559,8 @@ if (pm_first_deg < 0) | (pm_first_deg > 180)
 end
 
 * first autozero, common-mode loop by double injection
-let vx = (ac16.v(otap)+ac16.v(otam))/2
-let ix = (ac15.i(vprobep)+ac15.i(vprobem))/2
+let vx = (ac18.v(otap)+ac18.v(otam))/2
+let ix = (ac17.i(vprobep)+ac17.i(vprobem))/2
 let tv = -vx/(vx+1)
 let ti = -(1+ix)/ix
 let cfirst = (tv*ti-1)/(tv+ti+2)
@@ -554,6 +584,8 @@ if (cm_pm_first_deg < 0) | (cm_pm_first_deg > 180)
 end
 
 * collect the figures, which were carried out of their own plots
+let iavdd_ota_ua = $iavdd_ota_ua
+let iavdd_cmfb_ua = $iavdd_cmfb_ua
 let outcm_int_mv = $outcm_int_mv
 let auxcm_int_mv = $auxcm_int_mv
 let pm_int_deg = $pm_int_deg
@@ -585,8 +617,6 @@ let cm_ugf_first_mhz = $cm_ugf_first_mhz
 let dc_gain_db = min(gain_int_db, gain_hold_db)
 let pm_deg = min(min(pm_int_deg, pm_hold_deg), min(pm_az_deg, pm_first_deg))
 let cm_pm_deg = min(min(cm_pm_int_deg, cm_pm_hold_deg), min(cm_pm_az_deg, cm_pm_first_deg))
-let iavdd_ota_ua = $iavdd_ota_ua
-let iavdd_cmfb_ua = $iavdd_cmfb_ua
 let iavdd_ua = iavdd_ota_ua+iavdd_cmfb_ua
 
 * figures

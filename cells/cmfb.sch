@@ -7,7 +7,7 @@ E {}
 C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=Rsensep w=0.5u l=150u model=rhigh body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=OUTP}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=SENSE}
-T {440 k average, 0.5 dB of OTA gain} -20 50 0 0 0.2 0.2 {}
+T {440 k average, costs 0.5 dB of OTA gain} -20 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 400 0 0 0 {name=Rsensem w=0.5u l=150u model=rhigh body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -30 0 1 {name=l3 lab=OUTM}
 C {lab_pin.sym} 400 30 0 1 {name=l4 lab=SENSE}
@@ -15,7 +15,7 @@ T {440 k average} 380 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=Cbypassp model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=l5 lab=SENSE}
 C {lab_pin.sym} 800 30 0 1 {name=l6 lab=OUTP}
-T {0.2 pF, keeps SENSE flat above 1 MHz} 780 50 0 0 0.2 0.2 {}
+T {0.2 pF, keeps the sense pole-zero pair small} 780 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=Cbypassm model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 1 {name=l7 lab=SENSE}
 C {lab_pin.sym} 1200 30 0 1 {name=l8 lab=OUTM}

@@ -81,13 +81,13 @@ C {lab_pin.sym} 20 490 0 1 {name=l49 lab=AVDD}
 C {lab_pin.sym} -20 520 0 0 {name=l50 lab=IBP}
 C {lab_pin.sym} 20 550 0 1 {name=l51 lab=TOPP}
 C {lab_pin.sym} 20 520 0 1 {name=l52 lab=AVDD}
-T {fixed share of the load, 12 uA} -20 570 0 0 0.2 0.2 {}
+T {fixed share of the load, about 12 uA} -20 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 520 0 0 {name=Mloadfixm l=1u w=11u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 490 0 1 {name=l53 lab=AVDD}
 C {lab_pin.sym} 380 520 0 0 {name=l54 lab=IBP}
 C {lab_pin.sym} 420 550 0 1 {name=l55 lab=TOPM}
 C {lab_pin.sym} 420 520 0 1 {name=l56 lab=AVDD}
-T {fixed share of the load, 12 uA} 380 570 0 0 0.2 0.2 {}
+T {fixed share of the load, about 12 uA} 380 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 520 0 0 {name=Mloadcmp l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 490 0 1 {name=l57 lab=AVDD}
 C {lab_pin.sym} 780 520 0 0 {name=l58 lab=VCMFB}
@@ -181,11 +181,11 @@ T {Miller cap, 1.1 pF} 1980 1090 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1300 0 0 {name=Rzerop w=1u l=9u model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1270 0 1 {name=l115 lab=ZEROP}
 C {lab_pin.sym} 0 1330 0 1 {name=l116 lab=OUTP}
-T {2.3 k, zero near the integrate second pole} -20 1350 0 0 0.2 0.2 {}
+T {2.4 k, zero near the integrate second pole} -20 1350 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 1300 0 0 {name=Rzerom w=1u l=9u model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 1270 0 1 {name=l117 lab=ZEROM}
 C {lab_pin.sym} 400 1330 0 1 {name=l118 lab=OUTM}
-T {2.3 k nulling resistor} 380 1350 0 0 0.2 0.2 {}
+T {2.4 k nulling resistor} 380 1350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1300 0 0 {name=Mdetect l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 1270 0 1 {name=l119 lab=AVDD}
 C {lab_pin.sym} 780 1300 0 0 {name=l120 lab=IBP}

@@ -31,7 +31,7 @@ build/sw_boot/cross_%.txt: build/xschem/sw_boot.spice benches/sw_boot.sp $(wildc
 	@mkdir -p build/sw_boot
 	@echo "sw_boot: simulating at $* with DVDD = $(SW_BOOT_CROSS_$*) V"
 	signoff sim $(SW_BOOT_CONFIG) sw_boot --corner $* --at dvdd=$(SW_BOOT_CROSS_$*) --out build/sw_boot/cross_$*.run
-	grep -E '^[a-z][a-z0-9_]* = ' build/sw_boot/cross_$*.run/spec/sw_boot/$*/run.log > $@.tmp
+	grep -E '^[a-z][a-z0-9_]* = ' build/sw_boot/cross_$*.run/spec/sw_boot/$*_dvdd_$(SW_BOOT_CROSS_$*)/run.log > $@.tmp
 	mv $@.tmp $@
 	@echo "sw_boot: $* crossing figures in $@"
 
