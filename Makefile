@@ -43,3 +43,8 @@ demo: all
 	signoff sim signoff/adc.toml adc_dc --corner tt
 
 -include mk/*.mk
+
+# whole-ADC linearity with the sequencer's outputs delayed by 0.1 ns and by 2 ns, outside CI
+logic_delay: all
+	ADC_LOGIC_DELAY=0.1n signoff sim signoff/adc.toml adc_dc --corner tt --out build/logic_delay/short
+	ADC_LOGIC_DELAY=2n signoff sim signoff/adc.toml adc_dc --corner tt --out build/logic_delay/long

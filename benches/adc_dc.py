@@ -10,7 +10,7 @@ import adcbench  # noqa: E402
 import adcmeas  # noqa: E402
 
 POINTS_V = [-0.49, -0.35, -0.21, -0.07, 0.07, 0.21, 0.35, 0.49]
-PROBES = adcbench.BIT_NAMES + ["valid", "sp", "sm", "vcmi"]
+PROBES = adcbench.BIT_NAMES + ["valid", "sp", "sm", "vcmi", "outp", "outm"]
 
 
 def summing_common_mode(columns, conversion):

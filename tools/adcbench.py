@@ -22,9 +22,12 @@ INNER = {
 }
 
 
-# Trapezoidal integration at reltol 1e-3 tracks gear at 1e-4 within 0.012 mV of residue on
-# every bit of a conversion at tt, in under half the CPU time, so the whole-ADC runs use it.
-SPEED_OPTIONS = ".option method=trap reltol=1e-3"
+# Gear integration at reltol 1e-3 tracks reltol 1e-4 within 0.01 mV of residue on every bit
+# of a conversion at tt, in half the CPU time, so the whole-ADC runs use it. Trapezoidal steps
+# were faster still but stalled on the VCMI reference's pnp at ff_hot.
+# The 1 Tohm shunt gives the parked, unbiased power-down state an operating point at ss_cold;
+# its 1 pA moves a 5 pF plate by 0.4 uV over a conversion.
+DECK_OPTIONS = ".option method=gear reltol=1e-3 rshunt=1e12"
 
 
 class SimulationError(RuntimeError):
@@ -52,9 +55,12 @@ def differential_pwl(levels, sign):
     return " ".join(points)
 
 
-def run(name, sources, stop_ns, probes, tcq="0.3n"):
+def run(name, sources, stop_ns, probes):
     """Write the deck into SIGNOFF_DIR, run ngspice and return the probed columns."""
     folder = Path(os.environ["SIGNOFF_DIR"])
+
+    # the sequencer's clock-to-output time; the logic-delay runs set it from outside
+    tcq = os.environ.get("ADC_LOGIC_DELAY", "0.3n")
     harness = (ROOT / "benches" / "adc_harness.inc").read_text().replace("$ROOT", str(ROOT))
     (folder / "harness.inc").write_text(harness)
     vectors = " ".join(probe(p) for p in probes)
@@ -64,7 +70,7 @@ def run(name, sources, stop_ns, probes, tcq="0.3n"):
 .include {ROOT}/netlist/adc_analog.spice
 .param vcm={VCM} tcq={tcq}
 .include {folder}/harness.inc
-{SPEED_OPTIONS}
+{DECK_OPTIONS}
 {sources}
 .tran 5n {stop_ns:.0f}n
 .control
