@@ -5,7 +5,7 @@ vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 
 * load B with a 5 pF plate
-xdut a b en avdd 0 sw_boot
+xdut a b en avdd 0 a sw_boot
 vload b bload 0
 xcload bload 0 cap_cmim w=57.7u l=57.7u m=1
 
@@ -36,7 +36,7 @@ va asrc 0 pwl(
 ren enin enbuf 1k
 xdrive en enbuf dvdd 0 sg13g2_buf_2
 xroute en 0 cparasitic C=40f
-xneighbour aside bside en avdd 0 sw_boot
+xneighbour aside bside en avdd 0 aside sw_boot
 raside aside vcm 50
 vaside vcm 0 0.6
 xcside bside 0 cap_cmim w=25u l=25u m=1

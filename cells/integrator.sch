@@ -41,8 +41,8 @@ C {lab_pin.sym} -120 -600 0 0 {name=l32 lab=GAM}
 C {lab_pin.sym} -120 -560 0 0 {name=l33 lab=VCMFB}
 C {lab_pin.sym} -120 -520 0 0 {name=l34 lab=IBP_OTA}
 C {lab_pin.sym} -120 -480 0 0 {name=l35 lab=IBN_OTA}
-C {lab_pin.sym} -40 -780 0 0 {name=l36 lab=AVDD}
-C {lab_pin.sym} -40 -420 0 0 {name=l37 lab=AVSS}
+C {lab_pin.sym} 0 -780 0 0 {name=l36 lab=AVDD}
+C {lab_pin.sym} 0 -420 0 0 {name=l37 lab=AVSS}
 T {summing nodes SP and SM sit at VCMI} 70 -610 0 0 0.2 0.2 {}
 C {cmfb.sym} 500 -600 0 0 {name=xcmfb}
 C {lab_pin.sym} 380 -660 0 0 {name=l38 lab=OUTP}
@@ -50,8 +50,8 @@ C {lab_pin.sym} 380 -620 0 0 {name=l39 lab=OUTM}
 C {lab_pin.sym} 380 -580 0 0 {name=l40 lab=VCM}
 C {lab_pin.sym} 620 -660 2 0 {name=l41 lab=VCMFB}
 C {lab_pin.sym} 380 -540 0 0 {name=l42 lab=IBP_CMFB}
-C {lab_pin.sym} 460 -720 0 0 {name=l43 lab=AVDD}
-C {lab_pin.sym} 460 -480 0 0 {name=l44 lab=AVSS}
+C {lab_pin.sym} 500 -720 0 0 {name=l43 lab=AVDD}
+C {lab_pin.sym} 500 -480 0 0 {name=l44 lab=AVSS}
 T {charge-sharing DAC, positive half} -200 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=c1 model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l45 lab=N1}
@@ -71,350 +71,380 @@ C {lab_pin.sym} 80 180 2 0 {name=l52 lab=N1}
 C {lab_pin.sym} -80 220 0 0 {name=l53 lab=S_SMP}
 C {lab_pin.sym} 0 120 0 0 {name=l54 lab=AVDD}
 C {lab_pin.sym} 0 280 0 0 {name=l55 lab=AVSS}
+C {lab_pin.sym} 80 220 2 0 {name=l56 lab=VREFP}
 C {sw_boot.sym} 250 200 0 0 {name=xssh_p}
-C {lab_pin.sym} 170 180 0 0 {name=l56 lab=N2}
-C {lab_pin.sym} 330 180 2 0 {name=l57 lab=N1}
-C {lab_pin.sym} 170 220 0 0 {name=l58 lab=S_SH}
-C {lab_pin.sym} 250 120 0 0 {name=l59 lab=AVDD}
-C {lab_pin.sym} 250 280 0 0 {name=l60 lab=AVSS}
+C {lab_pin.sym} 170 180 0 0 {name=l57 lab=N2}
+C {lab_pin.sym} 330 180 2 0 {name=l58 lab=N1}
+C {lab_pin.sym} 170 220 0 0 {name=l59 lab=S_SH}
+C {lab_pin.sym} 250 120 0 0 {name=l60 lab=AVDD}
+C {lab_pin.sym} 250 280 0 0 {name=l61 lab=AVSS}
+C {lab_pin.sym} 330 220 2 0 {name=l62 lab=N2}
 T {share switch, A side on the C2 node} 320 190 0 0 0.2 0.2 {}
 C {sw_boot.sym} 0 400 0 0 {name=xdmb1_p}
-C {lab_pin.sym} -80 380 0 0 {name=l61 lab=VCM}
-C {lab_pin.sym} 80 380 2 0 {name=l62 lab=N1}
-C {lab_pin.sym} -80 420 0 0 {name=l63 lab=AVSS}
-C {lab_pin.sym} 0 320 0 0 {name=l64 lab=AVDD}
-C {lab_pin.sym} 0 480 0 0 {name=l65 lab=AVSS}
+C {lab_pin.sym} -80 380 0 0 {name=l63 lab=VCM}
+C {lab_pin.sym} 80 380 2 0 {name=l64 lab=N1}
+C {lab_pin.sym} -80 420 0 0 {name=l65 lab=AVSS}
+C {lab_pin.sym} 0 320 0 0 {name=l66 lab=AVDD}
+C {lab_pin.sym} 0 480 0 0 {name=l67 lab=AVSS}
+C {lab_pin.sym} 80 420 2 0 {name=l68 lab=VCM}
 T {dummy for the VCM switch of the other node} 70 390 0 0 0.2 0.2 {}
 C {sw_boot.sym} 250 400 0 0 {name=xdma1_p}
-C {lab_pin.sym} 170 380 0 0 {name=l66 lab=N1}
-C {lab_pin.sym} 330 380 2 0 {name=l67 lab=VCM}
-C {lab_pin.sym} 170 420 0 0 {name=l68 lab=AVSS}
-C {lab_pin.sym} 250 320 0 0 {name=l69 lab=AVDD}
-C {lab_pin.sym} 250 480 0 0 {name=l70 lab=AVSS}
+C {lab_pin.sym} 170 380 0 0 {name=l69 lab=N1}
+C {lab_pin.sym} 330 380 2 0 {name=l70 lab=VCM}
+C {lab_pin.sym} 170 420 0 0 {name=l71 lab=AVSS}
+C {lab_pin.sym} 250 320 0 0 {name=l72 lab=AVDD}
+C {lab_pin.sym} 250 480 0 0 {name=l73 lab=AVSS}
+C {lab_pin.sym} 330 420 2 0 {name=l74 lab=N1}
 T {dummy for the A side of the share switch} 320 390 0 0 0.2 0.2 {}
 C {sw_boot.sym} 500 200 0 0 {name=xsin_p}
-C {lab_pin.sym} 420 180 0 0 {name=l71 lab=VINP}
-C {lab_pin.sym} 580 180 2 0 {name=l72 lab=N2}
-C {lab_pin.sym} 420 220 0 0 {name=l73 lab=S_SMP}
-C {lab_pin.sym} 500 120 0 0 {name=l74 lab=AVDD}
-C {lab_pin.sym} 500 280 0 0 {name=l75 lab=AVSS}
+C {lab_pin.sym} 420 180 0 0 {name=l75 lab=VINP}
+C {lab_pin.sym} 580 180 2 0 {name=l76 lab=N2}
+C {lab_pin.sym} 420 220 0 0 {name=l77 lab=S_SMP}
+C {lab_pin.sym} 500 120 0 0 {name=l78 lab=AVDD}
+C {lab_pin.sym} 500 280 0 0 {name=l79 lab=AVSS}
+C {lab_pin.sym} 580 220 2 0 {name=l80 lab=VINP}
 C {sw_boot.sym} 750 200 0 0 {name=xscm_p}
-C {lab_pin.sym} 670 180 0 0 {name=l76 lab=VCM}
-C {lab_pin.sym} 830 180 2 0 {name=l77 lab=N2}
-C {lab_pin.sym} 670 220 0 0 {name=l78 lab=S_CM}
-C {lab_pin.sym} 750 120 0 0 {name=l79 lab=AVDD}
-C {lab_pin.sym} 750 280 0 0 {name=l80 lab=AVSS}
+C {lab_pin.sym} 670 180 0 0 {name=l81 lab=VCM}
+C {lab_pin.sym} 830 180 2 0 {name=l82 lab=N2}
+C {lab_pin.sym} 670 220 0 0 {name=l83 lab=S_CM}
+C {lab_pin.sym} 750 120 0 0 {name=l84 lab=AVDD}
+C {lab_pin.sym} 750 280 0 0 {name=l85 lab=AVSS}
+C {lab_pin.sym} 830 220 2 0 {name=l86 lab=VCM}
 C {sw_boot.sym} 500 400 0 0 {name=xdmb2_p}
-C {lab_pin.sym} 420 380 0 0 {name=l81 lab=VCM}
-C {lab_pin.sym} 580 380 2 0 {name=l82 lab=N2}
-C {lab_pin.sym} 420 420 0 0 {name=l83 lab=AVSS}
-C {lab_pin.sym} 500 320 0 0 {name=l84 lab=AVDD}
-C {lab_pin.sym} 500 480 0 0 {name=l85 lab=AVSS}
+C {lab_pin.sym} 420 380 0 0 {name=l87 lab=VCM}
+C {lab_pin.sym} 580 380 2 0 {name=l88 lab=N2}
+C {lab_pin.sym} 420 420 0 0 {name=l89 lab=AVSS}
+C {lab_pin.sym} 500 320 0 0 {name=l90 lab=AVDD}
+C {lab_pin.sym} 500 480 0 0 {name=l91 lab=AVSS}
+C {lab_pin.sym} 580 420 2 0 {name=l92 lab=VCM}
 T {dummy for the B side of the share switch} 570 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=mpk1_p l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 170 2 0 {name=l86 lab=N1}
-C {lab_pin.sym} 980 200 0 0 {name=l87 lab=PARK}
-C {lab_pin.sym} 1020 230 2 0 {name=l88 lab=AVSS}
-C {lab_pin.sym} 1020 200 2 0 {name=l89 lab=AVSS}
+C {lab_pin.sym} 1020 170 2 0 {name=l93 lab=N1}
+C {lab_pin.sym} 980 200 0 0 {name=l94 lab=PARK}
+C {lab_pin.sym} 1020 230 2 0 {name=l95 lab=AVSS}
+C {lab_pin.sym} 1020 200 2 0 {name=l96 lab=AVSS}
 T {park switches, equal on both shared nodes} 1070 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 200 0 0 {name=mpk2_p l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 170 2 0 {name=l90 lab=N2}
-C {lab_pin.sym} 1080 200 0 0 {name=l91 lab=PARK}
-C {lab_pin.sym} 1120 230 2 0 {name=l92 lab=AVSS}
-C {lab_pin.sym} 1120 200 2 0 {name=l93 lab=AVSS}
+C {lab_pin.sym} 1120 170 2 0 {name=l97 lab=N2}
+C {lab_pin.sym} 1080 200 0 0 {name=l98 lab=PARK}
+C {lab_pin.sym} 1120 230 2 0 {name=l99 lab=AVSS}
+C {lab_pin.sym} 1120 200 2 0 {name=l100 lab=AVSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=mrv_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 570 2 0 {name=l94 lab=R2}
-C {lab_pin.sym} -20 600 0 0 {name=l95 lab=S_RV}
-C {lab_pin.sym} 20 630 2 0 {name=l96 lab=VCMI}
-C {lab_pin.sym} 20 600 2 0 {name=l97 lab=AVSS}
+C {lab_pin.sym} 20 570 2 0 {name=l101 lab=R2}
+C {lab_pin.sym} -20 600 0 0 {name=l102 lab=S_RV}
+C {lab_pin.sym} 20 630 2 0 {name=l103 lab=VCMI}
+C {lab_pin.sym} 20 600 2 0 {name=l104 lab=AVSS}
 T {far plate to VCMI, low level so plain NMOS} 70 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=mis_p l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 570 2 0 {name=l98 lab=R2}
-C {lab_pin.sym} 180 600 0 0 {name=l99 lab=S_IS}
-C {lab_pin.sym} 220 630 2 0 {name=l100 lab=SP}
-C {lab_pin.sym} 220 600 2 0 {name=l101 lab=AVSS}
+C {lab_pin.sym} 220 570 2 0 {name=l105 lab=R2}
+C {lab_pin.sym} 180 600 0 0 {name=l106 lab=S_IS}
+C {lab_pin.sym} 220 630 2 0 {name=l107 lab=SP}
+C {lab_pin.sym} 220 600 2 0 {name=l108 lab=AVSS}
 T {about 200 ohm against 5 pF in the integrate loop} 270 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=mix_p l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 570 2 0 {name=l102 lab=R2}
-C {lab_pin.sym} 380 600 0 0 {name=l103 lab=S_IX}
-C {lab_pin.sym} 420 630 2 0 {name=l104 lab=SM}
-C {lab_pin.sym} 420 600 2 0 {name=l105 lab=AVSS}
+C {lab_pin.sym} 420 570 2 0 {name=l109 lab=R2}
+C {lab_pin.sym} 380 600 0 0 {name=l110 lab=S_IX}
+C {lab_pin.sym} 420 630 2 0 {name=l111 lab=SM}
+C {lab_pin.sym} 420 600 2 0 {name=l112 lab=AVSS}
 T {cross-coupled twin gives the opposite sign} 470 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=msz_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 570 2 0 {name=l106 lab=SP}
-C {lab_pin.sym} 580 600 0 0 {name=l107 lab=S_SZ}
-C {lab_pin.sym} 620 630 2 0 {name=l108 lab=VCMI}
-C {lab_pin.sym} 620 600 2 0 {name=l109 lab=AVSS}
+C {lab_pin.sym} 620 570 2 0 {name=l113 lab=SP}
+C {lab_pin.sym} 580 600 0 0 {name=l114 lab=S_SZ}
+C {lab_pin.sym} 620 630 2 0 {name=l115 lab=VCMI}
+C {lab_pin.sym} 620 600 2 0 {name=l116 lab=AVSS}
 T {holds the summing node during autozero} 670 590 0 0 0.2 0.2 {}
 C {sw_boot.sym} 0 800 0 0 {name=xsoo_p}
-C {lab_pin.sym} -80 780 0 0 {name=l110 lab=OUTM}
-C {lab_pin.sym} 80 780 2 0 {name=l111 lab=OM}
-C {lab_pin.sym} -80 820 0 0 {name=l112 lab=S_OO}
-C {lab_pin.sym} 0 720 0 0 {name=l113 lab=AVDD}
-C {lab_pin.sym} 0 880 0 0 {name=l114 lab=AVSS}
+C {lab_pin.sym} -80 780 0 0 {name=l117 lab=OUTM}
+C {lab_pin.sym} 80 780 2 0 {name=l118 lab=OM}
+C {lab_pin.sym} -80 820 0 0 {name=l119 lab=S_OO}
+C {lab_pin.sym} 0 720 0 0 {name=l120 lab=AVDD}
+C {lab_pin.sym} 0 880 0 0 {name=l121 lab=AVSS}
+C {lab_pin.sym} 80 820 2 0 {name=l122 lab=OUTM}
 C {sw_boot.sym} 250 800 0 0 {name=xsov_p}
-C {lab_pin.sym} 170 780 0 0 {name=l115 lab=VCM}
-C {lab_pin.sym} 330 780 2 0 {name=l116 lab=OM}
-C {lab_pin.sym} 170 820 0 0 {name=l117 lab=S_OV}
-C {lab_pin.sym} 250 720 0 0 {name=l118 lab=AVDD}
-C {lab_pin.sym} 250 880 0 0 {name=l119 lab=AVSS}
+C {lab_pin.sym} 170 780 0 0 {name=l123 lab=VCM}
+C {lab_pin.sym} 330 780 2 0 {name=l124 lab=OM}
+C {lab_pin.sym} 170 820 0 0 {name=l125 lab=S_OV}
+C {lab_pin.sym} 250 720 0 0 {name=l126 lab=AVDD}
+C {lab_pin.sym} 250 880 0 0 {name=l127 lab=AVSS}
+C {lab_pin.sym} 330 820 2 0 {name=l128 lab=VCM}
 T {holds CINT at VCM while the OTA autozeroes} 320 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 800 0 0 {name=mpko_p l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 770 2 0 {name=l120 lab=OM}
-C {lab_pin.sym} 480 800 0 0 {name=l121 lab=PARK}
-C {lab_pin.sym} 520 830 2 0 {name=l122 lab=AVSS}
-C {lab_pin.sym} 520 800 2 0 {name=l123 lab=AVSS}
+C {lab_pin.sym} 520 770 2 0 {name=l129 lab=OM}
+C {lab_pin.sym} 480 800 0 0 {name=l130 lab=PARK}
+C {lab_pin.sym} 520 830 2 0 {name=l131 lab=AVSS}
+C {lab_pin.sym} 520 800 2 0 {name=l132 lab=AVSS}
 C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=ca_p model=cap_cmim w=14.1u l=14.1u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 970 0 0 {name=l124 lab=CAP}
-C {lab_pin.sym} 0 1030 0 0 {name=l125 lab=AVSS}
+C {lab_pin.sym} 0 970 0 0 {name=l133 lab=CAP}
+C {lab_pin.sym} 0 1030 0 0 {name=l134 lab=AVSS}
 T {CA 0.3 pF} 70 990 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 1000 0 0 {name=cs_p model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
-C {lab_pin.sym} 200 970 0 0 {name=l126 lab=CSP}
-C {lab_pin.sym} 200 1030 0 0 {name=l127 lab=AVSS}
+C {lab_pin.sym} 200 970 0 0 {name=l135 lab=CSP}
+C {lab_pin.sym} 200 1030 0 0 {name=l136 lab=AVSS}
 T {CS 2.4 pF, CA/(CA+CS) = 1/9} 270 990 0 0 0.2 0.2 {}
 C {sw_boot.sym} 400 1000 0 0 {name=xsoa_p}
-C {lab_pin.sym} 320 980 0 0 {name=l128 lab=OUTM}
-C {lab_pin.sym} 480 980 2 0 {name=l129 lab=CAP}
-C {lab_pin.sym} 320 1020 0 0 {name=l130 lab=S_AZ}
-C {lab_pin.sym} 400 920 0 0 {name=l131 lab=AVDD}
-C {lab_pin.sym} 400 1080 0 0 {name=l132 lab=AVSS}
+C {lab_pin.sym} 320 980 0 0 {name=l137 lab=OUTM}
+C {lab_pin.sym} 480 980 2 0 {name=l138 lab=CAP}
+C {lab_pin.sym} 320 1020 0 0 {name=l139 lab=S_AZ}
+C {lab_pin.sym} 400 920 0 0 {name=l140 lab=AVDD}
+C {lab_pin.sym} 400 1080 0 0 {name=l141 lab=AVSS}
+C {lab_pin.sym} 480 1020 2 0 {name=l142 lab=OUTM}
 T {output onto CA, opposite auxiliary gate} 470 990 0 0 0.2 0.2 {}
 C {sw_boot.sym} 650 1000 0 0 {name=xsaa_p}
-C {lab_pin.sym} 570 980 0 0 {name=l133 lab=CAP}
-C {lab_pin.sym} 730 980 2 0 {name=l134 lab=GAP}
-C {lab_pin.sym} 570 1020 0 0 {name=l135 lab=S_AZ}
-C {lab_pin.sym} 650 920 0 0 {name=l136 lab=AVDD}
-C {lab_pin.sym} 650 1080 0 0 {name=l137 lab=AVSS}
+C {lab_pin.sym} 570 980 0 0 {name=l143 lab=CAP}
+C {lab_pin.sym} 730 980 2 0 {name=l144 lab=GAP}
+C {lab_pin.sym} 570 1020 0 0 {name=l145 lab=S_AZ}
+C {lab_pin.sym} 650 920 0 0 {name=l146 lab=AVDD}
+C {lab_pin.sym} 650 1080 0 0 {name=l147 lab=AVSS}
+C {lab_pin.sym} 730 1020 2 0 {name=l148 lab=VCM}
+T {boost tracks VCM, so no charge is taken from CA} 720 990 0 0 0.2 0.2 {}
 C {sw_boot.sym} 400 1200 0 0 {name=xsas_p}
-C {lab_pin.sym} 320 1180 0 0 {name=l138 lab=CSP}
-C {lab_pin.sym} 480 1180 2 0 {name=l139 lab=GAP}
-C {lab_pin.sym} 320 1220 0 0 {name=l140 lab=S_AS}
-C {lab_pin.sym} 400 1120 0 0 {name=l141 lab=AVDD}
-C {lab_pin.sym} 400 1280 0 0 {name=l142 lab=AVSS}
+C {lab_pin.sym} 320 1180 0 0 {name=l149 lab=CSP}
+C {lab_pin.sym} 480 1180 2 0 {name=l150 lab=GAP}
+C {lab_pin.sym} 320 1220 0 0 {name=l151 lab=S_AS}
+C {lab_pin.sym} 400 1120 0 0 {name=l152 lab=AVDD}
+C {lab_pin.sym} 400 1280 0 0 {name=l153 lab=AVSS}
+C {lab_pin.sym} 480 1220 2 0 {name=l154 lab=VCM}
+T {boost tracks VCM, so no charge is taken from CS} 470 1190 0 0 0.2 0.2 {}
 C {sw_boot.sym} 650 1200 0 0 {name=xsac_p}
-C {lab_pin.sym} 570 1180 0 0 {name=l143 lab=CAP}
-C {lab_pin.sym} 730 1180 2 0 {name=l144 lab=CSP}
-C {lab_pin.sym} 570 1220 0 0 {name=l145 lab=S_AC}
-C {lab_pin.sym} 650 1120 0 0 {name=l146 lab=AVDD}
-C {lab_pin.sym} 650 1280 0 0 {name=l147 lab=AVSS}
+C {lab_pin.sym} 570 1180 0 0 {name=l155 lab=CAP}
+C {lab_pin.sym} 730 1180 2 0 {name=l156 lab=CSP}
+C {lab_pin.sym} 570 1220 0 0 {name=l157 lab=S_AC}
+C {lab_pin.sym} 650 1120 0 0 {name=l158 lab=AVDD}
+C {lab_pin.sym} 650 1280 0 0 {name=l159 lab=AVSS}
+C {lab_pin.sym} 730 1220 2 0 {name=l160 lab=VCM}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1000 0 0 {name=mpka_p l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 970 2 0 {name=l148 lab=CAP}
-C {lab_pin.sym} 880 1000 0 0 {name=l149 lab=PARK}
-C {lab_pin.sym} 920 1030 2 0 {name=l150 lab=AVSS}
-C {lab_pin.sym} 920 1000 2 0 {name=l151 lab=AVSS}
+C {lab_pin.sym} 920 970 2 0 {name=l161 lab=CAP}
+C {lab_pin.sym} 880 1000 0 0 {name=l162 lab=PARK}
+C {lab_pin.sym} 920 1030 2 0 {name=l163 lab=AVSS}
+C {lab_pin.sym} 920 1000 2 0 {name=l164 lab=AVSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1000 0 0 {name=mpks_p l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 970 2 0 {name=l152 lab=CSP}
-C {lab_pin.sym} 980 1000 0 0 {name=l153 lab=PARK}
-C {lab_pin.sym} 1020 1030 2 0 {name=l154 lab=AVSS}
-C {lab_pin.sym} 1020 1000 2 0 {name=l155 lab=AVSS}
+C {lab_pin.sym} 1020 970 2 0 {name=l165 lab=CSP}
+C {lab_pin.sym} 980 1000 0 0 {name=l166 lab=PARK}
+C {lab_pin.sym} 1020 1030 2 0 {name=l167 lab=AVSS}
+C {lab_pin.sym} 1020 1000 2 0 {name=l168 lab=AVSS}
 T {estimated wiring} 1300 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1300 50 0 0 {name=cw1_p model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 1300 20 0 0 {name=l156 lab=N1}
-C {lab_pin.sym} 1300 80 0 0 {name=l157 lab=AVSS}
+C {lab_pin.sym} 1300 20 0 0 {name=l169 lab=N1}
+C {lab_pin.sym} 1300 80 0 0 {name=l170 lab=AVSS}
 C {sg13g2_pr/cap_cpara.sym} 1400 50 0 0 {name=cw2_p model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 1400 20 0 0 {name=l158 lab=N2}
-C {lab_pin.sym} 1400 80 0 0 {name=l159 lab=AVSS}
+C {lab_pin.sym} 1400 20 0 0 {name=l171 lab=N2}
+C {lab_pin.sym} 1400 80 0 0 {name=l172 lab=AVSS}
 C {sg13g2_pr/cap_cpara.sym} 1500 50 0 0 {name=cw3_p model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1500 20 0 0 {name=l160 lab=R2}
-C {lab_pin.sym} 1500 80 0 0 {name=l161 lab=AVSS}
+C {lab_pin.sym} 1500 20 0 0 {name=l173 lab=R2}
+C {lab_pin.sym} 1500 80 0 0 {name=l174 lab=AVSS}
 C {sg13g2_pr/cap_cpara.sym} 1600 50 0 0 {name=cw4_p model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 1600 20 0 0 {name=l162 lab=SP}
-C {lab_pin.sym} 1600 80 0 0 {name=l163 lab=AVSS}
+C {lab_pin.sym} 1600 20 0 0 {name=l175 lab=SP}
+C {lab_pin.sym} 1600 80 0 0 {name=l176 lab=AVSS}
 C {sg13g2_pr/cap_cpara.sym} 1700 50 0 0 {name=cw5_p model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1700 20 0 0 {name=l164 lab=OM}
-C {lab_pin.sym} 1700 80 0 0 {name=l165 lab=AVSS}
+C {lab_pin.sym} 1700 20 0 0 {name=l177 lab=OM}
+C {lab_pin.sym} 1700 80 0 0 {name=l178 lab=AVSS}
 C {sg13g2_pr/cap_cpara.sym} 1800 50 0 0 {name=cw6_p model=cparasitic C=60f spiceprefix=X}
-C {lab_pin.sym} 1800 20 0 0 {name=l166 lab=OUTM}
-C {lab_pin.sym} 1800 80 0 0 {name=l167 lab=AVSS}
+C {lab_pin.sym} 1800 20 0 0 {name=l179 lab=OUTM}
+C {lab_pin.sym} 1800 80 0 0 {name=l180 lab=AVSS}
 C {sg13g2_pr/cap_cpara.sym} 1300 250 0 0 {name=cw7_p model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1300 220 0 0 {name=l168 lab=CAP}
-C {lab_pin.sym} 1300 280 0 0 {name=l169 lab=AVSS}
+C {lab_pin.sym} 1300 220 0 0 {name=l181 lab=CAP}
+C {lab_pin.sym} 1300 280 0 0 {name=l182 lab=AVSS}
 C {sg13g2_pr/cap_cpara.sym} 1400 250 0 0 {name=cw8_p model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1400 220 0 0 {name=l170 lab=CSP}
-C {lab_pin.sym} 1400 280 0 0 {name=l171 lab=AVSS}
+C {lab_pin.sym} 1400 220 0 0 {name=l183 lab=CSP}
+C {lab_pin.sym} 1400 280 0 0 {name=l184 lab=AVSS}
 C {sg13g2_pr/cap_cpara.sym} 1500 250 0 0 {name=cw9_p model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1500 220 0 0 {name=l172 lab=GAP}
-C {lab_pin.sym} 1500 280 0 0 {name=l173 lab=AVSS}
+C {lab_pin.sym} 1500 220 0 0 {name=l185 lab=GAP}
+C {lab_pin.sym} 1500 280 0 0 {name=l186 lab=AVSS}
 T {charge-sharing DAC, negative half} -200 1280 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1400 0 0 {name=c3 model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1370 0 0 {name=l174 lab=N3}
-C {lab_pin.sym} 0 1430 0 0 {name=l175 lab=AVSS}
+C {lab_pin.sym} 0 1370 0 0 {name=l187 lab=N3}
+C {lab_pin.sym} 0 1430 0 0 {name=l188 lab=AVSS}
 T {5 pF unit, far plate on AVSS, top plate on the shared node as on C4} 70 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 1400 0 0 {name=c4 model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 400 1370 0 0 {name=l176 lab=N4}
-C {lab_pin.sym} 400 1430 0 0 {name=l177 lab=R4}
+C {lab_pin.sym} 400 1370 0 0 {name=l189 lab=N4}
+C {lab_pin.sym} 400 1430 0 0 {name=l190 lab=R4}
 T {5 pF unit, equal to C3 so that each share halves the charge} 470 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 1400 0 0 {name=cintm model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 800 1370 0 0 {name=l178 lab=SM}
-C {lab_pin.sym} 800 1430 0 0 {name=l179 lab=OP}
+C {lab_pin.sym} 800 1370 0 0 {name=l191 lab=SM}
+C {lab_pin.sym} 800 1430 0 0 {name=l192 lab=OP}
 T {5 pF, bottom plate on the output side to keep the summing node light} 870 1390 0 0 0.2 0.2 {}
 C {sw_boot.sym} 0 1600 0 0 {name=xsref_m}
-C {lab_pin.sym} -80 1580 0 0 {name=l180 lab=VREFM}
-C {lab_pin.sym} 80 1580 2 0 {name=l181 lab=N3}
-C {lab_pin.sym} -80 1620 0 0 {name=l182 lab=S_SMP}
-C {lab_pin.sym} 0 1520 0 0 {name=l183 lab=AVDD}
-C {lab_pin.sym} 0 1680 0 0 {name=l184 lab=AVSS}
+C {lab_pin.sym} -80 1580 0 0 {name=l193 lab=VREFM}
+C {lab_pin.sym} 80 1580 2 0 {name=l194 lab=N3}
+C {lab_pin.sym} -80 1620 0 0 {name=l195 lab=S_SMP}
+C {lab_pin.sym} 0 1520 0 0 {name=l196 lab=AVDD}
+C {lab_pin.sym} 0 1680 0 0 {name=l197 lab=AVSS}
+C {lab_pin.sym} 80 1620 2 0 {name=l198 lab=VREFM}
 C {sw_boot.sym} 250 1600 0 0 {name=xssh_m}
-C {lab_pin.sym} 170 1580 0 0 {name=l185 lab=N4}
-C {lab_pin.sym} 330 1580 2 0 {name=l186 lab=N3}
-C {lab_pin.sym} 170 1620 0 0 {name=l187 lab=S_SH}
-C {lab_pin.sym} 250 1520 0 0 {name=l188 lab=AVDD}
-C {lab_pin.sym} 250 1680 0 0 {name=l189 lab=AVSS}
+C {lab_pin.sym} 170 1580 0 0 {name=l199 lab=N4}
+C {lab_pin.sym} 330 1580 2 0 {name=l200 lab=N3}
+C {lab_pin.sym} 170 1620 0 0 {name=l201 lab=S_SH}
+C {lab_pin.sym} 250 1520 0 0 {name=l202 lab=AVDD}
+C {lab_pin.sym} 250 1680 0 0 {name=l203 lab=AVSS}
+C {lab_pin.sym} 330 1620 2 0 {name=l204 lab=N4}
 T {share switch, A side on the C2 node} 320 1590 0 0 0.2 0.2 {}
 C {sw_boot.sym} 0 1800 0 0 {name=xdmb1_m}
-C {lab_pin.sym} -80 1780 0 0 {name=l190 lab=VCM}
-C {lab_pin.sym} 80 1780 2 0 {name=l191 lab=N3}
-C {lab_pin.sym} -80 1820 0 0 {name=l192 lab=AVSS}
-C {lab_pin.sym} 0 1720 0 0 {name=l193 lab=AVDD}
-C {lab_pin.sym} 0 1880 0 0 {name=l194 lab=AVSS}
+C {lab_pin.sym} -80 1780 0 0 {name=l205 lab=VCM}
+C {lab_pin.sym} 80 1780 2 0 {name=l206 lab=N3}
+C {lab_pin.sym} -80 1820 0 0 {name=l207 lab=AVSS}
+C {lab_pin.sym} 0 1720 0 0 {name=l208 lab=AVDD}
+C {lab_pin.sym} 0 1880 0 0 {name=l209 lab=AVSS}
+C {lab_pin.sym} 80 1820 2 0 {name=l210 lab=VCM}
 T {dummy for the VCM switch of the other node} 70 1790 0 0 0.2 0.2 {}
 C {sw_boot.sym} 250 1800 0 0 {name=xdma1_m}
-C {lab_pin.sym} 170 1780 0 0 {name=l195 lab=N3}
-C {lab_pin.sym} 330 1780 2 0 {name=l196 lab=VCM}
-C {lab_pin.sym} 170 1820 0 0 {name=l197 lab=AVSS}
-C {lab_pin.sym} 250 1720 0 0 {name=l198 lab=AVDD}
-C {lab_pin.sym} 250 1880 0 0 {name=l199 lab=AVSS}
+C {lab_pin.sym} 170 1780 0 0 {name=l211 lab=N3}
+C {lab_pin.sym} 330 1780 2 0 {name=l212 lab=VCM}
+C {lab_pin.sym} 170 1820 0 0 {name=l213 lab=AVSS}
+C {lab_pin.sym} 250 1720 0 0 {name=l214 lab=AVDD}
+C {lab_pin.sym} 250 1880 0 0 {name=l215 lab=AVSS}
+C {lab_pin.sym} 330 1820 2 0 {name=l216 lab=N3}
 T {dummy for the A side of the share switch} 320 1790 0 0 0.2 0.2 {}
 C {sw_boot.sym} 500 1600 0 0 {name=xsin_m}
-C {lab_pin.sym} 420 1580 0 0 {name=l200 lab=VINM}
-C {lab_pin.sym} 580 1580 2 0 {name=l201 lab=N4}
-C {lab_pin.sym} 420 1620 0 0 {name=l202 lab=S_SMP}
-C {lab_pin.sym} 500 1520 0 0 {name=l203 lab=AVDD}
-C {lab_pin.sym} 500 1680 0 0 {name=l204 lab=AVSS}
+C {lab_pin.sym} 420 1580 0 0 {name=l217 lab=VINM}
+C {lab_pin.sym} 580 1580 2 0 {name=l218 lab=N4}
+C {lab_pin.sym} 420 1620 0 0 {name=l219 lab=S_SMP}
+C {lab_pin.sym} 500 1520 0 0 {name=l220 lab=AVDD}
+C {lab_pin.sym} 500 1680 0 0 {name=l221 lab=AVSS}
+C {lab_pin.sym} 580 1620 2 0 {name=l222 lab=VINM}
 C {sw_boot.sym} 750 1600 0 0 {name=xscm_m}
-C {lab_pin.sym} 670 1580 0 0 {name=l205 lab=VCM}
-C {lab_pin.sym} 830 1580 2 0 {name=l206 lab=N4}
-C {lab_pin.sym} 670 1620 0 0 {name=l207 lab=S_CM}
-C {lab_pin.sym} 750 1520 0 0 {name=l208 lab=AVDD}
-C {lab_pin.sym} 750 1680 0 0 {name=l209 lab=AVSS}
+C {lab_pin.sym} 670 1580 0 0 {name=l223 lab=VCM}
+C {lab_pin.sym} 830 1580 2 0 {name=l224 lab=N4}
+C {lab_pin.sym} 670 1620 0 0 {name=l225 lab=S_CM}
+C {lab_pin.sym} 750 1520 0 0 {name=l226 lab=AVDD}
+C {lab_pin.sym} 750 1680 0 0 {name=l227 lab=AVSS}
+C {lab_pin.sym} 830 1620 2 0 {name=l228 lab=VCM}
 C {sw_boot.sym} 500 1800 0 0 {name=xdmb2_m}
-C {lab_pin.sym} 420 1780 0 0 {name=l210 lab=VCM}
-C {lab_pin.sym} 580 1780 2 0 {name=l211 lab=N4}
-C {lab_pin.sym} 420 1820 0 0 {name=l212 lab=AVSS}
-C {lab_pin.sym} 500 1720 0 0 {name=l213 lab=AVDD}
-C {lab_pin.sym} 500 1880 0 0 {name=l214 lab=AVSS}
+C {lab_pin.sym} 420 1780 0 0 {name=l229 lab=VCM}
+C {lab_pin.sym} 580 1780 2 0 {name=l230 lab=N4}
+C {lab_pin.sym} 420 1820 0 0 {name=l231 lab=AVSS}
+C {lab_pin.sym} 500 1720 0 0 {name=l232 lab=AVDD}
+C {lab_pin.sym} 500 1880 0 0 {name=l233 lab=AVSS}
+C {lab_pin.sym} 580 1820 2 0 {name=l234 lab=VCM}
 T {dummy for the B side of the share switch} 570 1790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1600 0 0 {name=mpk1_m l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 1570 2 0 {name=l215 lab=N3}
-C {lab_pin.sym} 980 1600 0 0 {name=l216 lab=PARK}
-C {lab_pin.sym} 1020 1630 2 0 {name=l217 lab=AVSS}
-C {lab_pin.sym} 1020 1600 2 0 {name=l218 lab=AVSS}
+C {lab_pin.sym} 1020 1570 2 0 {name=l235 lab=N3}
+C {lab_pin.sym} 980 1600 0 0 {name=l236 lab=PARK}
+C {lab_pin.sym} 1020 1630 2 0 {name=l237 lab=AVSS}
+C {lab_pin.sym} 1020 1600 2 0 {name=l238 lab=AVSS}
 T {park switches, equal on both shared nodes} 1070 1590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1600 0 0 {name=mpk2_m l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 1570 2 0 {name=l219 lab=N4}
-C {lab_pin.sym} 1080 1600 0 0 {name=l220 lab=PARK}
-C {lab_pin.sym} 1120 1630 2 0 {name=l221 lab=AVSS}
-C {lab_pin.sym} 1120 1600 2 0 {name=l222 lab=AVSS}
+C {lab_pin.sym} 1120 1570 2 0 {name=l239 lab=N4}
+C {lab_pin.sym} 1080 1600 0 0 {name=l240 lab=PARK}
+C {lab_pin.sym} 1120 1630 2 0 {name=l241 lab=AVSS}
+C {lab_pin.sym} 1120 1600 2 0 {name=l242 lab=AVSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2000 0 0 {name=mrv_m l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1970 2 0 {name=l223 lab=R4}
-C {lab_pin.sym} -20 2000 0 0 {name=l224 lab=S_RV}
-C {lab_pin.sym} 20 2030 2 0 {name=l225 lab=VCMI}
-C {lab_pin.sym} 20 2000 2 0 {name=l226 lab=AVSS}
+C {lab_pin.sym} 20 1970 2 0 {name=l243 lab=R4}
+C {lab_pin.sym} -20 2000 0 0 {name=l244 lab=S_RV}
+C {lab_pin.sym} 20 2030 2 0 {name=l245 lab=VCMI}
+C {lab_pin.sym} 20 2000 2 0 {name=l246 lab=AVSS}
 T {far plate to VCMI, low level so plain NMOS} 70 1990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 2000 0 0 {name=mis_m l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 1970 2 0 {name=l227 lab=R4}
-C {lab_pin.sym} 180 2000 0 0 {name=l228 lab=S_IS}
-C {lab_pin.sym} 220 2030 2 0 {name=l229 lab=SM}
-C {lab_pin.sym} 220 2000 2 0 {name=l230 lab=AVSS}
+C {lab_pin.sym} 220 1970 2 0 {name=l247 lab=R4}
+C {lab_pin.sym} 180 2000 0 0 {name=l248 lab=S_IS}
+C {lab_pin.sym} 220 2030 2 0 {name=l249 lab=SM}
+C {lab_pin.sym} 220 2000 2 0 {name=l250 lab=AVSS}
 T {about 200 ohm against 5 pF in the integrate loop} 270 1990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 2000 0 0 {name=mix_m l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1970 2 0 {name=l231 lab=R4}
-C {lab_pin.sym} 380 2000 0 0 {name=l232 lab=S_IX}
-C {lab_pin.sym} 420 2030 2 0 {name=l233 lab=SP}
-C {lab_pin.sym} 420 2000 2 0 {name=l234 lab=AVSS}
+C {lab_pin.sym} 420 1970 2 0 {name=l251 lab=R4}
+C {lab_pin.sym} 380 2000 0 0 {name=l252 lab=S_IX}
+C {lab_pin.sym} 420 2030 2 0 {name=l253 lab=SP}
+C {lab_pin.sym} 420 2000 2 0 {name=l254 lab=AVSS}
 T {cross-coupled twin gives the opposite sign} 470 1990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 2000 0 0 {name=msz_m l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 1970 2 0 {name=l235 lab=SM}
-C {lab_pin.sym} 580 2000 0 0 {name=l236 lab=S_SZ}
-C {lab_pin.sym} 620 2030 2 0 {name=l237 lab=VCMI}
-C {lab_pin.sym} 620 2000 2 0 {name=l238 lab=AVSS}
+C {lab_pin.sym} 620 1970 2 0 {name=l255 lab=SM}
+C {lab_pin.sym} 580 2000 0 0 {name=l256 lab=S_SZ}
+C {lab_pin.sym} 620 2030 2 0 {name=l257 lab=VCMI}
+C {lab_pin.sym} 620 2000 2 0 {name=l258 lab=AVSS}
 T {holds the summing node during autozero} 670 1990 0 0 0.2 0.2 {}
 C {sw_boot.sym} 0 2200 0 0 {name=xsoo_m}
-C {lab_pin.sym} -80 2180 0 0 {name=l239 lab=OUTP}
-C {lab_pin.sym} 80 2180 2 0 {name=l240 lab=OP}
-C {lab_pin.sym} -80 2220 0 0 {name=l241 lab=S_OO}
-C {lab_pin.sym} 0 2120 0 0 {name=l242 lab=AVDD}
-C {lab_pin.sym} 0 2280 0 0 {name=l243 lab=AVSS}
+C {lab_pin.sym} -80 2180 0 0 {name=l259 lab=OUTP}
+C {lab_pin.sym} 80 2180 2 0 {name=l260 lab=OP}
+C {lab_pin.sym} -80 2220 0 0 {name=l261 lab=S_OO}
+C {lab_pin.sym} 0 2120 0 0 {name=l262 lab=AVDD}
+C {lab_pin.sym} 0 2280 0 0 {name=l263 lab=AVSS}
+C {lab_pin.sym} 80 2220 2 0 {name=l264 lab=OUTP}
 C {sw_boot.sym} 250 2200 0 0 {name=xsov_m}
-C {lab_pin.sym} 170 2180 0 0 {name=l244 lab=VCM}
-C {lab_pin.sym} 330 2180 2 0 {name=l245 lab=OP}
-C {lab_pin.sym} 170 2220 0 0 {name=l246 lab=S_OV}
-C {lab_pin.sym} 250 2120 0 0 {name=l247 lab=AVDD}
-C {lab_pin.sym} 250 2280 0 0 {name=l248 lab=AVSS}
+C {lab_pin.sym} 170 2180 0 0 {name=l265 lab=VCM}
+C {lab_pin.sym} 330 2180 2 0 {name=l266 lab=OP}
+C {lab_pin.sym} 170 2220 0 0 {name=l267 lab=S_OV}
+C {lab_pin.sym} 250 2120 0 0 {name=l268 lab=AVDD}
+C {lab_pin.sym} 250 2280 0 0 {name=l269 lab=AVSS}
+C {lab_pin.sym} 330 2220 2 0 {name=l270 lab=VCM}
 T {holds CINT at VCM while the OTA autozeroes} 320 2190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 2200 0 0 {name=mpko_m l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 2170 2 0 {name=l249 lab=OP}
-C {lab_pin.sym} 480 2200 0 0 {name=l250 lab=PARK}
-C {lab_pin.sym} 520 2230 2 0 {name=l251 lab=AVSS}
-C {lab_pin.sym} 520 2200 2 0 {name=l252 lab=AVSS}
+C {lab_pin.sym} 520 2170 2 0 {name=l271 lab=OP}
+C {lab_pin.sym} 480 2200 0 0 {name=l272 lab=PARK}
+C {lab_pin.sym} 520 2230 2 0 {name=l273 lab=AVSS}
+C {lab_pin.sym} 520 2200 2 0 {name=l274 lab=AVSS}
 C {sg13g2_pr/cap_cmim.sym} 0 2400 0 0 {name=ca_m model=cap_cmim w=14.1u l=14.1u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 2370 0 0 {name=l253 lab=CAM}
-C {lab_pin.sym} 0 2430 0 0 {name=l254 lab=AVSS}
+C {lab_pin.sym} 0 2370 0 0 {name=l275 lab=CAM}
+C {lab_pin.sym} 0 2430 0 0 {name=l276 lab=AVSS}
 T {CA 0.3 pF} 70 2390 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 2400 0 0 {name=cs_m model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
-C {lab_pin.sym} 200 2370 0 0 {name=l255 lab=CSM}
-C {lab_pin.sym} 200 2430 0 0 {name=l256 lab=AVSS}
+C {lab_pin.sym} 200 2370 0 0 {name=l277 lab=CSM}
+C {lab_pin.sym} 200 2430 0 0 {name=l278 lab=AVSS}
 T {CS 2.4 pF, CA/(CA+CS) = 1/9} 270 2390 0 0 0.2 0.2 {}
 C {sw_boot.sym} 400 2400 0 0 {name=xsoa_m}
-C {lab_pin.sym} 320 2380 0 0 {name=l257 lab=OUTP}
-C {lab_pin.sym} 480 2380 2 0 {name=l258 lab=CAM}
-C {lab_pin.sym} 320 2420 0 0 {name=l259 lab=S_AZ}
-C {lab_pin.sym} 400 2320 0 0 {name=l260 lab=AVDD}
-C {lab_pin.sym} 400 2480 0 0 {name=l261 lab=AVSS}
+C {lab_pin.sym} 320 2380 0 0 {name=l279 lab=OUTP}
+C {lab_pin.sym} 480 2380 2 0 {name=l280 lab=CAM}
+C {lab_pin.sym} 320 2420 0 0 {name=l281 lab=S_AZ}
+C {lab_pin.sym} 400 2320 0 0 {name=l282 lab=AVDD}
+C {lab_pin.sym} 400 2480 0 0 {name=l283 lab=AVSS}
+C {lab_pin.sym} 480 2420 2 0 {name=l284 lab=OUTP}
 T {output onto CA, opposite auxiliary gate} 470 2390 0 0 0.2 0.2 {}
 C {sw_boot.sym} 650 2400 0 0 {name=xsaa_m}
-C {lab_pin.sym} 570 2380 0 0 {name=l262 lab=CAM}
-C {lab_pin.sym} 730 2380 2 0 {name=l263 lab=GAM}
-C {lab_pin.sym} 570 2420 0 0 {name=l264 lab=S_AZ}
-C {lab_pin.sym} 650 2320 0 0 {name=l265 lab=AVDD}
-C {lab_pin.sym} 650 2480 0 0 {name=l266 lab=AVSS}
+C {lab_pin.sym} 570 2380 0 0 {name=l285 lab=CAM}
+C {lab_pin.sym} 730 2380 2 0 {name=l286 lab=GAM}
+C {lab_pin.sym} 570 2420 0 0 {name=l287 lab=S_AZ}
+C {lab_pin.sym} 650 2320 0 0 {name=l288 lab=AVDD}
+C {lab_pin.sym} 650 2480 0 0 {name=l289 lab=AVSS}
+C {lab_pin.sym} 730 2420 2 0 {name=l290 lab=VCM}
+T {boost tracks VCM, so no charge is taken from CA} 720 2390 0 0 0.2 0.2 {}
 C {sw_boot.sym} 400 2600 0 0 {name=xsas_m}
-C {lab_pin.sym} 320 2580 0 0 {name=l267 lab=CSM}
-C {lab_pin.sym} 480 2580 2 0 {name=l268 lab=GAM}
-C {lab_pin.sym} 320 2620 0 0 {name=l269 lab=S_AS}
-C {lab_pin.sym} 400 2520 0 0 {name=l270 lab=AVDD}
-C {lab_pin.sym} 400 2680 0 0 {name=l271 lab=AVSS}
+C {lab_pin.sym} 320 2580 0 0 {name=l291 lab=CSM}
+C {lab_pin.sym} 480 2580 2 0 {name=l292 lab=GAM}
+C {lab_pin.sym} 320 2620 0 0 {name=l293 lab=S_AS}
+C {lab_pin.sym} 400 2520 0 0 {name=l294 lab=AVDD}
+C {lab_pin.sym} 400 2680 0 0 {name=l295 lab=AVSS}
+C {lab_pin.sym} 480 2620 2 0 {name=l296 lab=VCM}
+T {boost tracks VCM, so no charge is taken from CS} 470 2590 0 0 0.2 0.2 {}
 C {sw_boot.sym} 650 2600 0 0 {name=xsac_m}
-C {lab_pin.sym} 570 2580 0 0 {name=l272 lab=CAM}
-C {lab_pin.sym} 730 2580 2 0 {name=l273 lab=CSM}
-C {lab_pin.sym} 570 2620 0 0 {name=l274 lab=S_AC}
-C {lab_pin.sym} 650 2520 0 0 {name=l275 lab=AVDD}
-C {lab_pin.sym} 650 2680 0 0 {name=l276 lab=AVSS}
+C {lab_pin.sym} 570 2580 0 0 {name=l297 lab=CAM}
+C {lab_pin.sym} 730 2580 2 0 {name=l298 lab=CSM}
+C {lab_pin.sym} 570 2620 0 0 {name=l299 lab=S_AC}
+C {lab_pin.sym} 650 2520 0 0 {name=l300 lab=AVDD}
+C {lab_pin.sym} 650 2680 0 0 {name=l301 lab=AVSS}
+C {lab_pin.sym} 730 2620 2 0 {name=l302 lab=VCM}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 2400 0 0 {name=mpka_m l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 2370 2 0 {name=l277 lab=CAM}
-C {lab_pin.sym} 880 2400 0 0 {name=l278 lab=PARK}
-C {lab_pin.sym} 920 2430 2 0 {name=l279 lab=AVSS}
-C {lab_pin.sym} 920 2400 2 0 {name=l280 lab=AVSS}
+C {lab_pin.sym} 920 2370 2 0 {name=l303 lab=CAM}
+C {lab_pin.sym} 880 2400 0 0 {name=l304 lab=PARK}
+C {lab_pin.sym} 920 2430 2 0 {name=l305 lab=AVSS}
+C {lab_pin.sym} 920 2400 2 0 {name=l306 lab=AVSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2400 0 0 {name=mpks_m l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 2370 2 0 {name=l281 lab=CSM}
-C {lab_pin.sym} 980 2400 0 0 {name=l282 lab=PARK}
-C {lab_pin.sym} 1020 2430 2 0 {name=l283 lab=AVSS}
-C {lab_pin.sym} 1020 2400 2 0 {name=l284 lab=AVSS}
+C {lab_pin.sym} 1020 2370 2 0 {name=l307 lab=CSM}
+C {lab_pin.sym} 980 2400 0 0 {name=l308 lab=PARK}
+C {lab_pin.sym} 1020 2430 2 0 {name=l309 lab=AVSS}
+C {lab_pin.sym} 1020 2400 2 0 {name=l310 lab=AVSS}
 T {estimated wiring} 1300 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1300 1450 0 0 {name=cw1_m model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 1300 1420 0 0 {name=l285 lab=N3}
-C {lab_pin.sym} 1300 1480 0 0 {name=l286 lab=AVSS}
+C {lab_pin.sym} 1300 1420 0 0 {name=l311 lab=N3}
+C {lab_pin.sym} 1300 1480 0 0 {name=l312 lab=AVSS}
 C {sg13g2_pr/cap_cpara.sym} 1400 1450 0 0 {name=cw2_m model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 1400 1420 0 0 {name=l287 lab=N4}
-C {lab_pin.sym} 1400 1480 0 0 {name=l288 lab=AVSS}
+C {lab_pin.sym} 1400 1420 0 0 {name=l313 lab=N4}
+C {lab_pin.sym} 1400 1480 0 0 {name=l314 lab=AVSS}
 C {sg13g2_pr/cap_cpara.sym} 1500 1450 0 0 {name=cw3_m model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1500 1420 0 0 {name=l289 lab=R4}
-C {lab_pin.sym} 1500 1480 0 0 {name=l290 lab=AVSS}
+C {lab_pin.sym} 1500 1420 0 0 {name=l315 lab=R4}
+C {lab_pin.sym} 1500 1480 0 0 {name=l316 lab=AVSS}
 C {sg13g2_pr/cap_cpara.sym} 1600 1450 0 0 {name=cw4_m model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 1600 1420 0 0 {name=l291 lab=SM}
-C {lab_pin.sym} 1600 1480 0 0 {name=l292 lab=AVSS}
+C {lab_pin.sym} 1600 1420 0 0 {name=l317 lab=SM}
+C {lab_pin.sym} 1600 1480 0 0 {name=l318 lab=AVSS}
 C {sg13g2_pr/cap_cpara.sym} 1700 1450 0 0 {name=cw5_m model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1700 1420 0 0 {name=l293 lab=OP}
-C {lab_pin.sym} 1700 1480 0 0 {name=l294 lab=AVSS}
+C {lab_pin.sym} 1700 1420 0 0 {name=l319 lab=OP}
+C {lab_pin.sym} 1700 1480 0 0 {name=l320 lab=AVSS}
 C {sg13g2_pr/cap_cpara.sym} 1800 1450 0 0 {name=cw6_m model=cparasitic C=60f spiceprefix=X}
-C {lab_pin.sym} 1800 1420 0 0 {name=l295 lab=OUTP}
-C {lab_pin.sym} 1800 1480 0 0 {name=l296 lab=AVSS}
+C {lab_pin.sym} 1800 1420 0 0 {name=l321 lab=OUTP}
+C {lab_pin.sym} 1800 1480 0 0 {name=l322 lab=AVSS}
 C {sg13g2_pr/cap_cpara.sym} 1300 1650 0 0 {name=cw7_m model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1300 1620 0 0 {name=l297 lab=CAM}
-C {lab_pin.sym} 1300 1680 0 0 {name=l298 lab=AVSS}
+C {lab_pin.sym} 1300 1620 0 0 {name=l323 lab=CAM}
+C {lab_pin.sym} 1300 1680 0 0 {name=l324 lab=AVSS}
 C {sg13g2_pr/cap_cpara.sym} 1400 1650 0 0 {name=cw8_m model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1400 1620 0 0 {name=l299 lab=CSM}
-C {lab_pin.sym} 1400 1680 0 0 {name=l300 lab=AVSS}
+C {lab_pin.sym} 1400 1620 0 0 {name=l325 lab=CSM}
+C {lab_pin.sym} 1400 1680 0 0 {name=l326 lab=AVSS}
 C {sg13g2_pr/cap_cpara.sym} 1500 1650 0 0 {name=cw9_m model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1500 1620 0 0 {name=l301 lab=GAM}
-C {lab_pin.sym} 1500 1680 0 0 {name=l302 lab=AVSS}
+C {lab_pin.sym} 1500 1620 0 0 {name=l327 lab=GAM}
+C {lab_pin.sym} 1500 1680 0 0 {name=l328 lab=AVSS}

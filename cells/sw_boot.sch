@@ -11,11 +11,11 @@ C {lab_pin.sym} 100 90 0 1 {name=l3 lab=B}
 C {lab_pin.sym} 100 60 0 1 {name=l4 lab=AVSS}
 T {8 um in four fingers for 300 ohm at ss_cold} 20 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 60 0 0 {name=Mtrack w=0.15u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 30 0 1 {name=l5 lab=A}
+C {lab_pin.sym} 440 30 0 1 {name=l5 lab=REF}
 C {lab_pin.sym} 400 60 0 0 {name=l6 lab=GATE}
 C {lab_pin.sym} 440 90 0 1 {name=l7 lab=BOTTOM}
 C {lab_pin.sym} 440 60 0 1 {name=l8 lab=AVSS}
-T {weak, so the boost rises slowly enough for B to follow A} 360 110 0 0 0.2 0.2 {}
+T {weak, so the boost rises slowly enough for B to follow A; REF is A except on undriven storage nodes} 360 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 60 0 0 {name=Mbottom w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 30 0 1 {name=l9 lab=BOTTOM}
 C {lab_pin.sym} 740 60 0 0 {name=l10 lab=OFF}
@@ -111,3 +111,4 @@ C {iopin.sym} -300 -180 0 0 {name=p2 lab=B}
 C {ipin.sym} -300 -160 0 0 {name=p3 lab=EN}
 C {iopin.sym} -300 -140 0 0 {name=p4 lab=AVDD}
 C {iopin.sym} -300 -120 0 0 {name=p5 lab=AVSS}
+C {iopin.sym} -300 -100 0 0 {name=p6 lab=REF}

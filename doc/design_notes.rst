@@ -65,3 +65,8 @@ Noise estimate
 - A ``save`` list also emptied the noise output, so the decks save everything before the sweeps.
 - ngspice's total for a device is not the sum of that device's sources, so the parser uses only the individual sources.
 - The averaging fraction of the autozero came out at 0.17 to 0.19 rather than 1/9, because the auxiliary gate and the switches add about 0.23 pF that is sampled along with CA.
+
+Averaging autozero walked away from its first value
+---------------------------------------------------
+
+In ``ota_offset`` with mismatch the residual after the first autozero was small (3 sigma 0.118 mV over 8 samples at tt), but it grew after every normal cycle (0.22, 0.33 and 0.42 mV after three), and a 25-cycle run settled at -0.24 and +0.41 mV for two samples. Three bootstrapped switches (CA onto the auxiliary gate, the auxiliary gate onto CS, and CA onto CS) had their tracked side on undriven storage nodes, so at every turn-on the tracking device charged the boost capacitor's bottom plate from CA or CS. The common mode of CS walked from 0.58 V to about 0.40 V and took the auxiliary pair's tail with it. ``sw_boot`` now has a REF pin for the tracking device. REF is the driven side A everywhere except on those three switches, where it is VCM, because the storage nodes sit within a few tens of millivolts of VCM. A scratch copy of the switch with this change settled at -0.007 mV for the first sample.
