@@ -10,6 +10,9 @@ import adcbench  # noqa: E402
 import adcmeas  # noqa: E402
 
 POINTS_V = [-0.49, -0.35, -0.21, -0.07, 0.07, 0.21, 0.35, 0.49]
+
+# half an LSB either side of the bit-2 threshold, where a strobe inside the hold transient errs
+THRESHOLD_V = [0.26 - adcmeas.LSB_V / 2, 0.26 + adcmeas.LSB_V / 2]
 PROBES = adcbench.BIT_NAMES + ["valid", "sp", "sm", "vcmi", "outp", "outm"]
 
 
@@ -26,21 +29,18 @@ def summing_common_mode(columns, conversion):
 
 def main():
     dvdd = float(os.environ["SIGNOFF_DVDD"])
-    sources = "\n".join([
-        f"vin_p vinp_s 0 pwl({adcbench.differential_pwl(POINTS_V, +1)})",
-        f"vin_m vinm_s 0 pwl({adcbench.differential_pwl(POINTS_V, -1)})",
-        f"vpd pd_s 0 pwl(0 {{dvdd}} {adcbench.RELEASE_NS}n {{dvdd}} {adcbench.RELEASE_NS + 1}n 0)",
-    ])
-    stop = adcbench.conversion_start_ns(len(POINTS_V)) + 170.0
+    sources = adcbench.released_sources(POINTS_V + THRESHOLD_V)
+    stop = adcbench.conversion_start_ns(len(POINTS_V) + len(THRESHOLD_V)) + 170.0
     try:
         columns = adcbench.run("adc_dc", sources, stop, PROBES)
         codes = adcbench.codes(columns, dvdd)
     except (adcbench.SimulationError, adcmeas.MeasurementError) as error:
         print(f"adc_dc: {error}", file=sys.stderr)
         return 1
-    if len(codes) != len(POINTS_V):
-        print(f"adc_dc: {len(codes)} codes, expected {len(POINTS_V)}", file=sys.stderr)
+    if len(codes) != len(POINTS_V) + len(THRESHOLD_V):
+        print(f"adc_dc: {len(codes)} codes, expected {len(POINTS_V) + len(THRESHOLD_V)}", file=sys.stderr)
         return 1
+    codes, below, above = codes[:len(POINTS_V)], codes[-2], codes[-1]
 
     # codes and the straight-line fit
     for index, (vin, code) in enumerate(zip(POINTS_V, codes), start=1):
@@ -49,6 +49,10 @@ def main():
     print(f"inl_lsb = {adcmeas.inl_lsb(POINTS_V, codes):.3f}")
     print(f"gain_error_pct = {adcmeas.gain_error_pct(POINTS_V, codes):.3f}")
     print(f"offset_lsb = {adcmeas.offset_lsb(POINTS_V, codes):.3f}")
+
+    # the two codes around the bit-2 threshold, ideally 767 and 768
+    print(f"code_b2_below = {below}")
+    print(f"code_b2_above = {above}")
 
     # summing-node common mode of the conversion that strays furthest
     rows = [summing_common_mode(columns, conversion) for conversion in range(len(POINTS_V))]

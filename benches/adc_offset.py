@@ -14,11 +14,7 @@ PROBES = adcbench.BIT_NAMES + ["valid", "outp", "outm"]
 
 def main():
     dvdd = float(os.environ["SIGNOFF_DVDD"])
-    sources = "\n".join([
-        f"vin_p vinp_s 0 {adcbench.VCM:.6f}",
-        f"vin_m vinm_s 0 {adcbench.VCM:.6f}",
-        f"vpd pd_s 0 pwl(0 {{dvdd}} {adcbench.RELEASE_NS}n {{dvdd}} {adcbench.RELEASE_NS + 1}n 0)",
-    ])
+    sources = adcbench.released_sources([0.0])
     stop = adcbench.conversion_start_ns(1) + 170.0
     try:
         columns = adcbench.run("adc_offset", sources, stop, PROBES)

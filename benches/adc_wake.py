@@ -17,11 +17,7 @@ PROBES = adcbench.BIT_NAMES + ["valid", "i(vavdd)", "i(vdvdd)"]
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     dvdd = float(os.environ["SIGNOFF_DVDD"])
-    sources = "\n".join([
-        f"vin_p vinp_s 0 {adcbench.VCM + INPUT_V / 2:.6f}",
-        f"vin_m vinm_s 0 {adcbench.VCM - INPUT_V / 2:.6f}",
-        f"vpd pd_s 0 pwl(0 {{dvdd}} {adcbench.RELEASE_NS}n {{dvdd}} {adcbench.RELEASE_NS + 1}n 0)",
-    ])
+    sources = adcbench.released_sources([INPUT_V])
     stop = adcbench.conversion_start_ns(CONVERSIONS) + 170.0
     try:
         columns = adcbench.run("adc_wake", sources, stop, PROBES)

@@ -55,6 +55,15 @@ def differential_pwl(levels, sign):
     return " ".join(points)
 
 
+def released_sources(levels):
+    """Input sources for one differential level per conversion, with PD released at RELEASE_NS."""
+    return "\n".join([
+        f"vin_p vinp_s 0 pwl({differential_pwl(levels, +1)})",
+        f"vin_m vinm_s 0 pwl({differential_pwl(levels, -1)})",
+        f"vpd pd_s 0 pwl(0 {{dvdd}} {RELEASE_NS}n {{dvdd}} {RELEASE_NS + 1}n 0)",
+    ])
+
+
 def run(name, sources, stop_ns, probes):
     """Write the deck into SIGNOFF_DIR, run ngspice and return the probed columns."""
     folder = Path(os.environ["SIGNOFF_DIR"])
