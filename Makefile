@@ -3,13 +3,26 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
+VENV := $(CURDIR)/.venv
+
+# run the benches and tests with the project's own Python packages
+export PATH := $(VENV)/bin:$(PATH)
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl test signoff clean
+.PHONY: all netlists rtl test signoff clean venv
 
-all: netlists rtl
+all: netlists rtl venv
+
+# Python packages of the benches and tests
+venv: $(VENV)/.installed
+
+$(VENV)/.installed:
+	@echo "installing the Python environment in $(VENV)"
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
+	touch $@
 
 # netlist each leaf cell on its own
 netlists: $(NETLISTS)
@@ -30,7 +43,7 @@ build/rtl/sar_logic.vvp: rtl/sar_logic.sv
 
 # project tests
 test: all
-	python3 -m pytest -q tests
+	$(VENV)/bin/python -m pytest -q tests
 
 # sign-off, then the open items
 signoff: all

@@ -70,3 +70,44 @@ Averaging autozero walked away from its first value
 ---------------------------------------------------
 
 In ``ota_offset`` with mismatch the residual after the first autozero was small (3 sigma 0.118 mV over 8 samples at tt), but it grew after every normal cycle (0.22, 0.33 and 0.42 mV after three), and a 25-cycle run settled at -0.24 and +0.41 mV for two samples. Three bootstrapped switches (CA onto the auxiliary gate, the auxiliary gate onto CS, and CA onto CS) had their tracked side on undriven storage nodes, so at every turn-on the tracking device charged the boost capacitor's bottom plate from CA or CS. The common mode of CS walked from 0.58 V to about 0.40 V and took the auxiliary pair's tail with it. ``sw_boot`` now has a REF pin for the tracking device. REF is the driven side A everywhere except on those three switches, where it is VCM, because the storage nodes sit within a few tens of millivolts of VCM. A scratch copy of the switch with this change settled at -0.007 mV for the first sample.
+
+Run times
+---------
+
+The CPU time of each bench at tt, from the whole sign-off run of ``signoff run signoff/adc.toml -j 6`` (single-threaded ngspice, so each run's wall time is its CPU time):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU seconds at tt
+     - What one run simulates
+   * - adc_dc
+     - 779
+     - wake-up wait and ten conversions (22.6 us), about 70 s a conversion (78 s at ff_hot)
+   * - adc_wake
+     - 398
+     - wake-up wait and five conversions (12.5 us)
+   * - adc_offset
+     - 98 to 139
+     - wake-up wait and one conversion, one mismatch sample
+   * - adc_pd
+     - 29 (ff_hot, its only corner)
+     - 3 us in power-down
+   * - ota_loop
+     - 21
+     - AC loop gains in four configurations
+   * - ota_offset
+     - about 45
+     - the autozero loop over 6.4 us, one mismatch sample
+   * - noise
+     - 43
+     - the .noise runs of every event at 105 C
+   * - bias_start
+     - 7
+     - release, supply ramp and PD pulse
+   * - sw_boot
+     - 12
+     - not run by the sign-off, since no row uses it; run by ``make sw_boot`` and the tests
+
+The whole sign-off took 19 minutes of wall time and 113 CPU minutes on 6 of the machine's 8 cores.

@@ -19,7 +19,7 @@ Findings on the plan
      - The auxiliary pair nulls the first stage's current, not the output, so autozero leaves the output near ten times the raw offset. An integrating capacitor kept across autozero starts every conversion tens of LSB off.
      - Fatal
      - CINT's output plate leaves the OTA during autozero and is held at VCM by its own bootstrapped switch. The summing nodes are released first and CINT rejoins the output a few nanoseconds later.
-     - ``adc_offset`` prints the differential integrator output at the start of bit 1 (exists). ``ota_offset`` with the integrator load is listed under its rows.
+     - ``adc_offset`` prints the differential integrator output at the start of bit 1 (exists): within 0.05 mV over the ten mismatch samples at tt, against 10 times a raw offset of up to 2.6 mV. ``ota_offset`` runs the autozero loop with the integrator's switches and capacitors (exists).
    * - R2
      - The offset residual is added at release and at every integration, so the OTA noise frozen by a single autozero appears about eleven times in the last decision.
      - Fatal
@@ -44,17 +44,17 @@ Findings on the plan
      - Phase margin sized in hold, the lightest load, leaves about 45 degrees in integrate.
      - Serious
      - The differential loop is compensated in integrate and the CMFB loop for its heaviest load, and both are reported in every configuration.
-     - ``ota_loop`` at every corner with the integrate, hold and autozero loads.
+     - ``ota_loop`` at every corner with the integrate, hold and autozero loads (exists). The worst margins are 63.2 degrees (differential, hold, ff_hot) and 60.5 degrees (CMFB, integrate, ff_hot).
    * - R7
      - The wake-up wait was shorter than the bias start-up allowed, and the first code's gain depended on the bias.
      - Serious
      - The bias must settle to 1 % within 1.5 us, the sequencer waits 24 clocks, and the first autozero writes CS during the wait.
-     - ``adc_wake`` with an input of 0.45 V near the end of the range, and ``bias_start`` with the time to 1 % of every output.
+     - ``adc_wake`` with an input of 0.45 V near the end of the range, and ``bias_start`` with the time to 1 % of every output (both exist). The first code equals the fifth at every corner, and the bias settles within 0.55 us.
    * - R8
      - Resetting both plates of C2 to VCM walks the summing nodes toward VCM, and by bit 3 the PMOS input pair has no headroom at ss_cold.
      - Fatal
      - Left plates go to VCM and right plates to VCMI. C1 and C3 have their far plates on AVSS. The sign comes from the choice of summing node.
-     - ``adc_dc`` prints the summing-node common mode at the end of every bit (exists), which must stay within 30 mV of VCMI.
+     - ``adc_dc`` prints the summing-node common mode at the end of every bit (exists), which must stay within 30 mV of VCMI. The largest deviation is 9.1 mV at tt, 10.2 mV at ss_cold and 11.6 mV at ff_hot.
    * - R9
      - The benches did not fit the CI time.
      - Fatal
@@ -64,7 +64,7 @@ Findings on the plan
      - A strobe 3 ns after integration ends sees the hold transient, about 0.9 LSB at the bit-2 threshold at ss_cold.
      - Minor
      - The strobe comes half a clock after each integration ends, and the latched decision sets the polarity gates directly.
-     - ``adc_dc`` at ss_cold with two inputs half an LSB either side of the bit-2 threshold. Not built yet.
+     - ``adc_dc`` converts two inputs half an LSB either side of the ideal bit-2 threshold at every corner (exists). The codes are 768 and 769 at tt and ff_hot and 768 twice at ss_cold, where the gain error moves the transition outside the window, so this run does not yet isolate the strobe timing. A search for the transition itself is not built.
    * - R11
      - The bit-2 step slews the input pair, so its settling error is not a pure gain error and shows as DNL at a quarter of full scale.
      - Minor
@@ -79,7 +79,7 @@ Findings on the plan
      - The boosted gate of a bootstrapped switch reaches VIN + AVDD, 2.18 V at ff_hot, above the lv NMOS's drain breakdown.
      - Serious
      - No device sees more than AVDD between its drain, gate and source. The pull-down of the boosted gate has a series device with its gate on AVDD.
-     - The ``sw_boot`` make target and ``tests/test_sw_boot.py`` (exist).
+     - The ``sw_boot`` make target and ``tests/test_sw_boot.py`` (exist). Drain, gate and source stay within 1.364 V at ff_hot, so the limit of 1.32 V is missed by picosecond edges after three recorded attempts, and the test keeps it as an expected failure. The body of the boosted devices reaches about A + AVDD by construction, which the bench reports apart.
 
 Findings of the second review
 -----------------------------
@@ -97,12 +97,12 @@ Findings of the second review
      - A phase gated by a CLK half from a state that changes at the rising edge fires for the logic's clock-to-output time. Reset ANDed with CLK high would tie C2's plate to VCM for about 1 ns just before integration.
      - Serious
      - Every phase enable changes only while the clock half it gates is inactive. Reset and the end of autozero take high-half enables that the sequencer registers on the falling edge. Full-clock phases are switched one delay (about 2.5 ns at tt) after their enable, which covers a clock-to-output time up to that delay.
-     - The whole-ADC benches delay the sequencer's outputs by a clock-to-output time (0.3 ns). A run at the routed block's minimum and maximum is not built yet, because the flow is not built.
+     - The whole-ADC benches delay the sequencer's outputs by a clock-to-output time of 0.3 ns, and ``make logic_delay`` repeats ``adc_dc`` at tt with 0.1 ns and 2 ns (exists, outside CI). A run at the routed block's own minimum and maximum waits for the flow.
    * - S2
      - With a symmetric OTA the correct CS voltage is zero, which is also its power-down state, so a first autozero that fails to write CS still passes the wake-up row.
      - Serious
      - A wake-up run with a 3 sigma OTA offset, and a settled code taken after CS has settled.
-     - Not built yet, listed as open.
+     - Three mismatch samples of ``adc_wake`` at tt gave a first code within 1 LSB of the fifth. A run with a chosen 3 sigma OTA offset is not built yet and is listed as open.
    * - S3
      - No run checks or simulates the extracted integrator core, so a routing imbalance between the two charge-sharing nodes goes unseen.
      - Serious

@@ -29,6 +29,11 @@ INNER = {
 # its 1 pA moves a 5 pF plate by 0.4 uV over a conversion.
 DECK_OPTIONS = ".option method=gear reltol=1e-3 rshunt=1e12"
 
+# Two of about fourteen whole-ADC runs stopped once with "timestep too small" on the VCMI
+# reference's pnp, and the same deck ran through when repeated. Such a run is repeated once
+# with the tighter tolerance and more iterations per time point, and a second stop fails.
+RETRY_OPTIONS = ".option method=gear reltol=1e-4 rshunt=1e12 itl4=50"
+
 
 class SimulationError(RuntimeError):
     pass
@@ -73,13 +78,24 @@ def run(name, sources, stop_ns, probes):
     harness = (ROOT / "benches" / "adc_harness.inc").read_text().replace("$ROOT", str(ROOT))
     (folder / "harness.inc").write_text(harness)
     vectors = " ".join(probe(p) for p in probes)
+    text = _simulate(folder, name, sources, stop_ns, vectors, tcq, DECK_OPTIONS)
+    if "Timestep too small" in text:
+        print(f"{name}: timestep too small, repeating the run with {RETRY_OPTIONS}", file=sys.stderr)
+        text = _simulate(folder, name, sources, stop_ns, vectors, tcq, RETRY_OPTIONS)
+    if "simulation(s) aborted" in text or "Timestep too small" in text or "ngspice exited" in text:
+        raise SimulationError(f"ngspice failed, see {folder}/{name}.log")
+    return adcmeas.read_columns(folder / f"{name}.txt", probes)
+
+
+def _simulate(folder, name, sources, stop_ns, vectors, tcq, options):
+    """Write and run one deck, returning its log."""
     deck = f"""* whole ADC, {name}
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
 .include {ROOT}/netlist/adc_analog.spice
 .param vcm={VCM} tcq={tcq}
 .include {folder}/harness.inc
-{DECK_OPTIONS}
+{options}
 {sources}
 .tran 5n {stop_ns:.0f}n
 .control
@@ -95,9 +111,9 @@ wrdata {folder}/{name}.txt {vectors}
     with open(folder / f"{name}.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / f"{name}.log").read_text(errors="replace")
-    if result.returncode != 0 or "simulation(s) aborted" in text or "Timestep too small" in text:
-        raise SimulationError(f"ngspice failed, see {folder}/{name}.log")
-    return adcmeas.read_columns(folder / f"{name}.txt", probes)
+    if result.returncode != 0:
+        text += f"\nngspice exited with {result.returncode}\n"
+    return text
 
 
 def codes(columns, dvdd):

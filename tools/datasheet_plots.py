@@ -20,7 +20,7 @@ PROBES = adcbench.BIT_NAMES + ["valid", "sp", "sm", "vcmi", "outp", "outm"]
 
 
 def transfer_plot(columns, dvdd, path, label):
-    codes = adcbench.codes(columns, dvdd)
+    codes = adcbench.codes(columns, dvdd)[:len(POINTS_V)]
     intercept, slope = adcmeas.line_fit(POINTS_V, codes)
     residual = np.array(codes) - (intercept + slope * np.array(POINTS_V))
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)

@@ -22,7 +22,30 @@ boxwood-sar is a 10-bit, 500 kS/s successive-approximation ADC for an industrial
 
 Every figure below comes from the schematic (transistor level with estimated wire loads) and names the run that made it. Rows that are not met, and parts that are not built yet, are listed in `signoff/pending`, which CI prints.
 
-RESULTS_TABLE
+The table gives the worst corner of each row from one whole run of `signoff run signoff/adc.toml` on this commit. Each figure is from the schematic (transistor level with estimated wire loads), and the bench and corner that made it are named beside it. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, ss devices, wcs passives) and ff_hot (1.32 V, 105 C, ff devices, bcs passives).
+
+| Row | Specification | Result | Bench, corner |
+|---|---|---|---|
+| Linearity at typical | at most 1.5 LSB | 0.667 LSB | adc_dc, tt |
+| Linearity at every corner | at most 3 LSB | 0.81 LSB | adc_dc, ff_hot |
+| Raw gain error | reported | 0.35 % (tt), 0.56 % (ff_hot) | adc_dc |
+| Raw offset | reported | 0 LSB | adc_dc, every corner |
+| First code after wake-up against settled | at most 2 LSB | 0 LSB | adc_wake, every corner |
+| Wake-up to the first valid code | at most 5 us | 4.26 us | adc_wake, every corner |
+| Analog power at 500 kS/s | at most 700 uW | 445 uW | adc_wake, tt |
+| Analog current in power-down | at most 5 uA | 3.26 uA | adc_pd, ff_hot |
+| OTA DC gain, loaded | at least 66 dB | 77.1 dB | ota_loop, ff_hot |
+| Differential phase margin | at least 55 deg | 63.2 deg | ota_loop, ff_hot |
+| CMFB phase margin | at least 55 deg | 60.5 deg | ota_loop, ff_hot |
+| OTA offset after autozero, 3 sigma of 30 | within 0.5 mV | -0.093 to +0.081 mV | ota_offset, tt, 30 samples |
+| OTA offset before autozero, 3 sigma of 30 | reported | 2.64 mV | ota_offset, tt, 30 samples |
+| Noise, kT/C and comparator, at 105 C | at most 300 uV | **615 uV, not met** | noise, ff_hot |
+| Comparator noise at 105 C | at most 200 uV | 104.7 uV | noise, ff_hot |
+| Bias start-up to 1 % | at most 1.5 us | 0.55 us | bias_start, ss_cold |
+| Whole-ADC offset after autozero, 3 sigma of 10 (stretch) | within 12 LSB | -5.1 to +5.7 LSB | adc_offset, tt, 10 samples |
+| Model SNDR, model agreement, logic bench, flow | see the specification | not built yet | |
+
+The noise figures are estimates from .noise, because ngspice has no periodic noise analysis. The noise row is missed at every corner (502 to 615 uV). The OTA's own noise at each integration, its output noise at each strobe and the autozero residual dominate, because its Miller capacitor is 1.09 pF where the noise budget assumed 5 pF.
 
 ## Pins
 
@@ -45,17 +68,19 @@ PD is the only reset. Hold PD high while the supplies rise, and release it only 
 
 The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45 with XSPICE and Icarus co-simulation, xschem, Icarus Verilog, GNU make and Python 3. The IHP SG13G2 kit must be under `$PDK_ROOT`. Only a run of `signoff` that ends in `SIGNOFF PASS` is signed off.
 
-Convert the eight DC inputs of the linearity bench at the typical corner and print their codes:
+Convert the ten DC inputs of the linearity bench at the typical corner and print their codes (about 13 CPU minutes):
 
 ```
 make demo
 ```
 
-Run the tests and the whole sign-off, as CI does (it installs the Python packages into `.venv` first):
+Run the tests and the whole sign-off, as CI does (`.ci/run` calls this command):
 
 ```
-bash .ci/run
+make check
 ```
+
+Both commands first install numpy, scipy, matplotlib and pytest into `.venv`. The whole sign-off takes about 20 minutes on 8 cores.
 
 ## Repository
 
