@@ -34,7 +34,87 @@ PD high stops the bias, the OTA and the comparator, holds the sequencer in reset
 Characteristics
 ---------------
 
-CHARACTERISTICS_TABLE
+The figures come from the schematic (transistor level with estimated wire loads) and from one whole run of ``signoff run signoff/adc.toml -j 6`` on 2026-12-24. A range spans the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 105 C); a single figure is the worst corner unless a corner is named. No layout has been drawn, so nothing here is from an extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Specification
+     - Result
+     - Bench
+   * - Resolution
+     - -
+     - 10 bits
+     - by design
+   * - Conversion rate
+     - -
+     - 500 kS/s, 24 clocks of 12 MHz
+     - by design
+   * - Input range
+     - -
+     - 1.0 Vpp differential, LSB 1.016 mV
+     - by design
+   * - INL, eight DC inputs, straight-line fit
+     - at most 1.5 LSB at tt, 3 LSB at every corner
+     - 0.667 LSB (tt), 0.81 LSB (ff_hot)
+     - adc_dc
+   * - Gain error, raw
+     - reported
+     - 0.35 % (tt) to 0.56 %
+     - adc_dc
+   * - Offset, raw
+     - reported
+     - 0 LSB at every corner
+     - adc_dc
+   * - Offset after autozero, 3 sigma of 10 mismatch samples
+     - within 12 LSB (stretch)
+     - -5.1 to +5.7 LSB
+     - adc_offset, tt
+   * - Input-referred noise at 105 C, estimate from .noise
+     - at most 300 uV
+     - 502 to 615 uV, not met
+     - noise
+   * - Comparator noise at 105 C, estimate from .noise
+     - at most 200 uV
+     - 74 to 105 uV
+     - noise
+   * - Wake-up from PD release to the first valid code
+     - at most 5 us
+     - 4.26 us
+     - adc_wake
+   * - First code after wake-up against the tenth, 3 mV OTA offset
+     - at most 2 LSB
+     - 0 to 1 LSB
+     - adc_wake
+   * - AVDD power at 500 kS/s
+     - at most 700 uW at tt
+     - 445 uW (tt); 268 uW (ss_cold), 788 uW (ff_hot)
+     - adc_wake
+   * - DVDD power at 500 kS/s
+     - reported
+     - 26.5 uW (tt), 23 to 31 uW
+     - adc_wake
+   * - AVDD current in power-down
+     - at most 5 uA at ff_hot
+     - 3.26 uA
+     - adc_pd, ff_hot
+   * - OTA DC gain, loaded
+     - at least 66 dB
+     - 77.1 dB
+     - ota_loop
+   * - OTA phase margin, differential / CMFB
+     - at least 55 deg
+     - 63.2 / 60.5 deg
+     - ota_loop
+   * - OTA offset after autozero, 3 sigma of 30
+     - within 0.5 mV
+     - -0.093 to +0.081 mV
+     - ota_offset, tt
+   * - Bias start-up to 1 %
+     - at most 1.5 us
+     - 0.55 us
+     - bias_start
 
 Curves
 ------

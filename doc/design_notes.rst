@@ -23,6 +23,11 @@ Whole-ADC runs too slow for the conversion budget
 
 The first ``adc_dc`` run at tt took 1265 CPU seconds for the wake-up wait and eight conversions, about 137 s a conversion against the 90 s allowed. Almost all of it was device evaluation: about 660 PSP transistors at 3.7 Newton iterations a time point. A three-way comparison of the first conversion at an input of 0.3 V (gear at reltol 1e-4, gear at 1e-3, trapezoidal at 1e-3) gave the same residue at the end of every bit within 0.012 mV, and the two runs at 1e-3 took 108 s (gear) and 77 s (trapezoidal) against 213 s. Trapezoidal steps then stalled on the pnp of the VCMI reference at ff_hot ("timestep too small" at 13.9 us), so the whole-ADC decks add ``.option method=gear reltol=1e-3`` after the sign-off header.
 
+Gear steps at 1e-3 still stalled now and then
+---------------------------------------------
+
+Gear steps at reltol 1e-3 stopped with "timestep too small" on the VCMI reference's pnp in two of about fourteen whole-ADC runs, and the same decks ran through when repeated; one of them was ``adc_dc`` at tt with the sequencer's outputs delayed by 2 ns (``make logic_delay``). The whole-ADC runner now repeats a stopped run once at reltol 1e-4 with ``itl4=50``, and a second stop fails the bench. The 2 ns run then ran through on its repeat, in 27 minutes of wall time for both attempts, and gave the same ten codes as the run at the usual 0.3 ns.
+
 No operating point at ss_cold
 -----------------------------
 
@@ -74,40 +79,40 @@ In ``ota_offset`` with mismatch the residual after the first autozero was small 
 Run times
 ---------
 
-The CPU time of each bench at tt, from the whole sign-off run of ``signoff run signoff/adc.toml -j 6`` (single-threaded ngspice, so each run's wall time is its CPU time):
+The time of each bench, from the whole sign-off run of ``signoff run signoff/adc.toml -j 6`` on 2026-12-24 (single-threaded ngspice, so each run's wall time is its CPU time, read from the times of its files):
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - CPU seconds at tt
+     - CPU seconds
      - What one run simulates
    * - adc_dc
-     - 779
-     - wake-up wait and ten conversions (22.6 us), about 70 s a conversion (78 s at ff_hot)
+     - 695 at tt, 615 at ss_cold, 748 at ff_hot
+     - wake-up wait and ten conversions (22.6 us), about 62 s a conversion at tt
    * - adc_wake
-     - 398
-     - wake-up wait and five conversions (12.5 us)
+     - 686 at tt, 624 at ss_cold, 812 at ff_hot
+     - wake-up wait and ten conversions with a 3 mV OTA offset (22.4 us)
    * - adc_offset
-     - 98 to 139
+     - 96 to 124 a sample, ten samples at tt
      - wake-up wait and one conversion, one mismatch sample
    * - adc_pd
-     - 29 (ff_hot, its only corner)
+     - 26 (ff_hot, its only corner)
      - 3 us in power-down
    * - ota_loop
-     - 21
+     - 18 to 28
      - AC loop gains in four configurations
    * - ota_offset
-     - about 45
+     - 31 to 41 a sample, 30 samples at tt
      - the autozero loop over 6.4 us, one mismatch sample
    * - noise
-     - 43
+     - 35 to 40
      - the .noise runs of every event at 105 C
    * - bias_start
-     - 7
+     - 4 to 7
      - release, supply ramp and PD pulse
    * - sw_boot
      - 12
      - not run by the sign-off, since no row uses it; run by ``make sw_boot`` and the tests
 
-The whole sign-off took 19 minutes of wall time and 113 CPU minutes on 6 of the machine's 8 cores.
+The spec check took 1090 s of wall time and the planted fault 34 s, so the whole sign-off took about 19 minutes of wall time and 108 CPU minutes on 6 of the machine's 8 cores.

@@ -49,7 +49,7 @@ Findings on the plan
      - The wake-up wait was shorter than the bias start-up allowed, and the first code's gain depended on the bias.
      - Serious
      - The bias must settle to 1 % within 1.5 us, the sequencer waits 24 clocks, and the first autozero writes CS during the wait.
-     - ``adc_wake`` with an input of 0.45 V near the end of the range, and ``bias_start`` with the time to 1 % of every output (both exist). The first code equals the fifth at every corner, and the bias settles within 0.55 us.
+     - ``adc_wake`` with an input of 0.45 V near the end of the range, and ``bias_start`` with the time to 1 % of every output (both exist). With a 3 mV OTA offset the first code is within 1 LSB of the tenth at every corner, and the bias settles within 0.55 us.
    * - R8
      - Resetting both plates of C2 to VCM walks the summing nodes toward VCM, and by bit 3 the PMOS input pair has no headroom at ss_cold.
      - Fatal
@@ -97,12 +97,12 @@ Findings of the second review
      - A phase gated by a CLK half from a state that changes at the rising edge fires for the logic's clock-to-output time. Reset ANDed with CLK high would tie C2's plate to VCM for about 1 ns just before integration.
      - Serious
      - Every phase enable changes only while the clock half it gates is inactive. Reset and the end of autozero take high-half enables that the sequencer registers on the falling edge. Full-clock phases are switched one delay (about 2.5 ns at tt) after their enable, which covers a clock-to-output time up to that delay.
-     - The whole-ADC benches delay the sequencer's outputs by a clock-to-output time of 0.3 ns, and ``make logic_delay`` repeats ``adc_dc`` at tt with 0.1 ns and 2 ns (exists, outside CI). A run at the routed block's own minimum and maximum waits for the flow.
+     - The whole-ADC benches delay the sequencer's outputs by a clock-to-output time of 0.3 ns, and ``make logic_delay`` repeats ``adc_dc`` at tt with 0.1 ns and 2 ns (exists, outside CI). Both runs gave the same ten codes as the run at 0.3 ns (INL 0.667 LSB), and the summing-node common mode moved by at most 0.06 mV at any bit. A run at the routed block's own minimum and maximum waits for the flow.
    * - S2
      - With a symmetric OTA the correct CS voltage is zero, which is also its power-down state, so a first autozero that fails to write CS still passes the wake-up row.
      - Serious
      - A wake-up run with a 3 sigma OTA offset, and a settled code taken after CS has settled.
-     - Three mismatch samples of ``adc_wake`` at tt gave a first code within 1 LSB of the fifth. A run with a chosen 3 sigma OTA offset is not built yet and is listed as open.
+     - ``adc_wake`` (exists, every corner) shifts the thresholds of the OTA's input pair apart by 3 mV, above the 3 sigma raw offset of 2.64 mV, and converts ten times; the row wakeup_error holds the first code against the tenth. At tt (``signoff sim signoff/adc.toml adc_wake --corner tt``) CS held -29.88 mV in the first conversion and -30.42 mV in the tenth, with steps shrinking by about 0.86 a conversion, so about 0.2 mV of settling was left and the first conversion already held about 97.5 % of the settled correction of about -30.6 mV. The codes were 956 six times and then 957, a first error of 1 LSB.
    * - S3
      - No run checks or simulates the extracted integrator core, so a routing imbalance between the two charge-sharing nodes goes unseen.
      - Serious

@@ -69,8 +69,12 @@ def released_sources(levels):
     ])
 
 
-def run(name, sources, stop_ns, probes):
-    """Write the deck into SIGNOFF_DIR, run ngspice and return the probed columns."""
+def run(name, sources, stop_ns, probes, alters=()):
+    """Write the deck into SIGNOFF_DIR, run ngspice and return the probed columns.
+
+    alters are ngspice alter commands applied before the transient, such as a threshold
+    shift of one device; one that matches no device fails the run.
+    """
     folder = Path(os.environ["SIGNOFF_DIR"])
 
     # the sequencer's clock-to-output time; the logic-delay runs set it from outside
@@ -78,17 +82,20 @@ def run(name, sources, stop_ns, probes):
     harness = (ROOT / "benches" / "adc_harness.inc").read_text().replace("$ROOT", str(ROOT))
     (folder / "harness.inc").write_text(harness)
     vectors = " ".join(probe(p) for p in probes)
-    text = _simulate(folder, name, sources, stop_ns, vectors, tcq, DECK_OPTIONS)
+    text = _simulate(folder, name, sources, stop_ns, vectors, tcq, DECK_OPTIONS, alters)
     if "Timestep too small" in text:
         print(f"{name}: timestep too small, repeating the run with {RETRY_OPTIONS}", file=sys.stderr)
-        text = _simulate(folder, name, sources, stop_ns, vectors, tcq, RETRY_OPTIONS)
+        text = _simulate(folder, name, sources, stop_ns, vectors, tcq, RETRY_OPTIONS, alters)
+    if "No matching instance" in text or "no such device or model" in text:
+        raise SimulationError(f"an alter command matched no device, see {folder}/{name}.log")
     if "simulation(s) aborted" in text or "Timestep too small" in text or "ngspice exited" in text:
         raise SimulationError(f"ngspice failed, see {folder}/{name}.log")
     return adcmeas.read_columns(folder / f"{name}.txt", probes)
 
 
-def _simulate(folder, name, sources, stop_ns, vectors, tcq, options):
+def _simulate(folder, name, sources, stop_ns, vectors, tcq, options, alters):
     """Write and run one deck, returning its log."""
+    alter_lines = "".join(f"{line}\n" for line in alters)
     deck = f"""* whole ADC, {name}
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
@@ -101,7 +108,7 @@ def _simulate(folder, name, sources, stop_ns, vectors, tcq, options):
 .control
 set num_threads=1
 set xtrtol=7
-run
+{alter_lines}run
 wrdata {folder}/{name}.txt {vectors}
 .endc
 .end

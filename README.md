@@ -22,7 +22,7 @@ boxwood-sar is a 10-bit, 500 kS/s successive-approximation ADC for an industrial
 
 Every figure below comes from the schematic (transistor level with estimated wire loads) and names the run that made it. Rows that are not met, and parts that are not built yet, are listed in `signoff/pending`, which CI prints.
 
-The table gives the worst corner of each row from one whole run of `signoff run signoff/adc.toml` on this commit. Each figure is from the schematic (transistor level with estimated wire loads), and the bench and corner that made it are named beside it. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, ss devices, wcs passives) and ff_hot (1.32 V, 105 C, ff devices, bcs passives).
+The table gives the worst corner of each row from one whole run of `signoff run signoff/adc.toml -j 6` on this commit (2026-12-24, SIGNOFF OPEN with 12 of 22 rows met). Each figure is from the schematic (transistor level with estimated wire loads), and the bench and corner that made it are named beside it. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, ss devices, wcs passives) and ff_hot (1.32 V, 105 C, ff devices, bcs passives).
 
 | Row | Specification | Result | Bench, corner |
 |---|---|---|---|
@@ -30,7 +30,7 @@ The table gives the worst corner of each row from one whole run of `signoff run 
 | Linearity at every corner | at most 3 LSB | 0.81 LSB | adc_dc, ff_hot |
 | Raw gain error | reported | 0.35 % (tt), 0.56 % (ff_hot) | adc_dc |
 | Raw offset | reported | 0 LSB | adc_dc, every corner |
-| First code after wake-up against settled | at most 2 LSB | 0 LSB | adc_wake, every corner |
+| First code after wake-up against settled, with a 3 mV OTA offset | at most 2 LSB | 1 LSB (0 at ss_cold) | adc_wake, tt and ff_hot |
 | Wake-up to the first valid code | at most 5 us | 4.26 us | adc_wake, every corner |
 | Analog power at 500 kS/s | at most 700 uW | 445 uW | adc_wake, tt |
 | Analog current in power-down | at most 5 uA | 3.26 uA | adc_pd, ff_hot |
@@ -92,5 +92,5 @@ Both commands first install numpy, scipy, matplotlib and pytest into `.venv`. Th
 | `benches/` | ngspice decks and the whole-ADC bench scripts |
 | `tools/` | netlisting and the measurement code of the benches |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurement code and of the switch bench |
+| `tests/` | tests of the measurement code and of the switch bench; `tests/faults/` holds the planted fault that the sign-off applies to a copy |
 | `doc/` | design review, design notes and datasheet |
