@@ -32,7 +32,9 @@ rpd pd_s pd 50
 .model to_bit adc_bridge in_low={0.5*dvdd} in_high={0.5*dvdd} rise_delay=10p fall_delay=10p
 .model to_level dac_bridge out_low=0 out_high={dvdd} t_rise=100p t_fall=100p
 .model clock_to_out d_buffer rise_delay={tcq} fall_delay={tcq}
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_logic.vvp"]
+* ngspice lowercases the string of sim_args, so the logic is named relative to the run folder,
+* which holds a copy of build/rtl/sar_logic.vvp
+.model sequencer d_cosim simulation="ivlng" sim_args=["sar_logic.vvp"]
 ain [clk pd dec] [d_clk d_pd d_dec] to_bit
 alogic [d_clk d_pd d_dec] [q_rst_h q_shr_l q_smp q_az q_az_h q_az4 q_int q_fix q_cmp_l q_wake q_park
 + q_d9 q_d8 q_d7 q_d6 q_d5 q_d4 q_d3 q_d2 q_d1 q_d0 q_valid q_ready] sequencer

@@ -28,6 +28,11 @@ Gear steps at 1e-3 still stalled now and then
 
 Gear steps at reltol 1e-3 stopped with "timestep too small" on the VCMI reference's pnp in two of about fourteen whole-ADC runs, and the same decks ran through when repeated; one of them was ``adc_dc`` at tt with the sequencer's outputs delayed by 2 ns (``make logic_delay``). The whole-ADC runner now repeats a stopped run once at reltol 1e-4 with ``itl4=50``, and a second stop fails the bench. The 2 ns run then ran through on its repeat, in 27 minutes of wall time for both attempts, and gave the same ten codes as the run at the usual 0.3 ns.
 
+Sequencer not loaded from a folder with capitals
+-------------------------------------------------
+
+A clean clone in a folder whose name held a capital letter converted nothing: every whole-ADC bench reported no codes, ``adc_pd`` drew 209 uA from DVDD, and two ``adc_dc`` runs stopped advancing. ngspice lowercases the string that d_cosim passes to Icarus, so the absolute path of ``build/rtl/sar_logic.vvp`` named a folder that did not exist and the sequencer was left out with only a warning. The runner now copies the logic into each run folder and names it there, fails at once when the built logic is missing, and fails a run whose log shows that the logic did not load. ``adc_pd`` at ff_hot from such a folder then gave the usual 3.26 uA.
+
 No operating point at ss_cold
 -----------------------------
 

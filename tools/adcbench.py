@@ -1,6 +1,7 @@
 # Whole-ADC transient runner for the command benches
 
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -79,13 +80,20 @@ def run(name, sources, stop_ns, probes, alters=()):
 
     # the sequencer's clock-to-output time; the logic-delay runs set it from outside
     tcq = os.environ.get("ADC_LOGIC_DELAY", "0.3n")
-    harness = (ROOT / "benches" / "adc_harness.inc").read_text().replace("$ROOT", str(ROOT))
+    harness = (ROOT / "benches" / "adc_harness.inc").read_text()
     (folder / "harness.inc").write_text(harness)
+    # ngspice lowercases the path that d_cosim gets, so the logic is copied into the run folder
+    logic = ROOT / "build" / "rtl" / "sar_logic.vvp"
+    if not logic.is_file():
+        raise SimulationError(f"{logic} is missing; build it with make rtl")
+    shutil.copyfile(logic, folder / "sar_logic.vvp")
     vectors = " ".join(probe(p) for p in probes)
     text = _simulate(folder, name, sources, stop_ns, vectors, tcq, DECK_OPTIONS, alters)
     if "Timestep too small" in text:
         print(f"{name}: timestep too small, repeating the run with {RETRY_OPTIONS}", file=sys.stderr)
         text = _simulate(folder, name, sources, stop_ns, vectors, tcq, RETRY_OPTIONS, alters)
+    if "Unable to open input file" in text or "co-simulator input counts" in text:
+        raise SimulationError(f"the sequencer did not load in d_cosim, see {folder}/{name}.log")
     if "No matching instance" in text or "no such device or model" in text:
         raise SimulationError(f"an alter command matched no device, see {folder}/{name}.log")
     if "simulation(s) aborted" in text or "Timestep too small" in text or "ngspice exited" in text:
