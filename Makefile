@@ -1,6 +1,8 @@
 # boxwood-sar build
 
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT must name the folder that holds the ihp-sg13g2 kit)
+endif
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 VENV := $(CURDIR)/.venv

@@ -34,7 +34,7 @@ PD high stops the bias, the OTA and the comparator, holds the sequencer in reset
 Characteristics
 ---------------
 
-The figures come from the schematic (transistor level with estimated wire loads) and from one whole run of ``signoff run signoff/adc.toml -j 6`` on 2026-12-24. A range spans the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 105 C); a single figure is the worst corner unless a corner is named. No layout has been drawn, so nothing here is from an extracted netlist.
+The figures come from the schematic (transistor level with estimated wire loads) and from one whole run of ``signoff run signoff/adc.toml -j 6`` on commit bd5ddab (2026-12-24), the run that the README's table names. A range spans the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 105 C); a single figure is the worst corner unless a corner is named. No layout has been drawn, so nothing here is from an extracted netlist.
 
 .. list-table::
    :header-rows: 1
@@ -123,4 +123,4 @@ Curves
 
 .. image:: plots/residue.png
 
-The plots are made by ``tools/datasheet_plots.py`` from the waveforms of the ``adc_dc`` run named under each plot.
+The plots are made by ``tools/datasheet_plots.py`` from the waveforms of the ``adc_dc`` run at tt in the whole run of ``signoff run signoff/adc.toml -j 6`` on 2026-12-24, the run that the table above comes from; each plot's title names it.

@@ -22,7 +22,7 @@ boxwood-sar is a 10-bit, 500 kS/s successive-approximation ADC for an industrial
 
 Every figure below comes from the schematic (transistor level with estimated wire loads) and names the run that made it. Rows that are not met, and parts that are not built yet, are listed in `signoff/pending`, which CI prints.
 
-The table gives the worst corner of each row from one whole run of `signoff run signoff/adc.toml -j 6` on this commit (2026-12-24, SIGNOFF OPEN with 12 of 22 rows met). Each figure is from the schematic (transistor level with estimated wire loads), and the bench and corner that made it are named beside it. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, ss devices, wcs passives) and ff_hot (1.32 V, 105 C, ff devices, bcs passives).
+The table gives the worst corner of each row from one whole run of `signoff run signoff/adc.toml -j 6` on commit bd5ddab (2026-12-24, SIGNOFF OPEN with 12 of 22 rows met); the clean-clone runs of `.ci/run` on the later commits a99f013 and after gave the same figures. Each figure is from the schematic (transistor level with estimated wire loads), and the bench and corner that made it are named beside it. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, ss devices, wcs passives) and ff_hot (1.32 V, 105 C, ff devices, bcs passives).
 
 | Row | Specification | Result | Bench, corner |
 |---|---|---|---|
@@ -68,7 +68,7 @@ PD is the only reset. Hold PD high while the supplies rise, and release it only 
 
 The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45 with XSPICE and Icarus co-simulation, xschem, Icarus Verilog, GNU make and Python 3. The IHP SG13G2 kit must be under `$PDK_ROOT`. Only a run of `signoff` that ends in `SIGNOFF PASS` is signed off.
 
-Convert the ten DC inputs of the linearity bench at the typical corner and print their codes (about 13 CPU minutes):
+Convert the ten DC inputs of the linearity bench at the typical corner and print their codes (695 CPU seconds for `adc_dc` at tt in the whole run named above):
 
 ```
 make demo
@@ -80,7 +80,7 @@ Run the tests and the whole sign-off, as CI does (`.ci/run` calls this command):
 make check
 ```
 
-Both commands first install numpy, scipy, matplotlib and pytest into `.venv`. The whole sign-off takes about 20 minutes on 8 cores.
+Both commands first install numpy, scipy, matplotlib and pytest into `.venv`. The whole of `.ci/run` took about 14 minutes on 8 cores on a clean clone of this project on 2026-12-24.
 
 ## Repository
 
