@@ -80,8 +80,6 @@ def run(name, sources, stop_ns, probes, alters=()):
 
     # the sequencer's clock-to-output time; the logic-delay runs set it from outside
     tcq = os.environ.get("ADC_LOGIC_DELAY", "0.3n")
-    harness = (ROOT / "benches" / "adc_harness.inc").read_text()
-    (folder / "harness.inc").write_text(harness)
     # ngspice lowercases the path that d_cosim gets, so the logic is copied into the run folder
     logic = ROOT / "build" / "rtl" / "sar_logic.vvp"
     if not logic.is_file():
@@ -109,7 +107,7 @@ def _simulate(folder, name, sources, stop_ns, vectors, tcq, options, alters):
 .include {os.environ['SIGNOFF_NETLIST']}
 .include {ROOT}/netlist/adc_analog.spice
 .param vcm={VCM} tcq={tcq}
-.include {folder}/harness.inc
+.include {ROOT}/benches/adc_harness.inc
 {options}
 {sources}
 .tran 5n {stop_ns:.0f}n
