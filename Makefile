@@ -10,12 +10,16 @@ VENV := $(CURDIR)/.venv
 # run the benches and tests with the project's own Python packages
 export PATH := $(VENV)/bin:$(PATH)
 
+# the layout scripts and their tests use KLayout's module, from the machine or the venv
+PYTHON_EXE ?= $(VENV)/bin/python
+export PYTHON_EXE
+
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists rtl test signoff clean venv
 
-all: netlists rtl venv
+all: netlists rtl venv layout
 
 # Python packages of the benches and tests
 venv: $(VENV)/.installed
@@ -23,7 +27,7 @@ venv: $(VENV)/.installed
 $(VENV)/.installed:
 	@echo "installing the Python environment in $(VENV)"
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest klayout
 	touch $@
 
 # netlist each leaf cell on its own
@@ -47,15 +51,18 @@ build/rtl/sar_logic.vvp: rtl/sar_logic.sv
 test: all
 	$(VENV)/bin/python -m pytest -q tests
 
-# sign-off, then the open items
+# sign-off of both configurations side by side, then the open items
 signoff: all
-	signoff run signoff/adc.toml; status=$$?; echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+	@mkdir -p build/logs
+	@echo "signoff: running signoff/adc.toml and signoff/integrator.toml, logs in build/logs"
+	signoff run signoff/integrator.toml > build/logs/integrator.txt 2>&1 & core=$$!; \
+	signoff run signoff/adc.toml > build/logs/adc.txt 2>&1; adc=$$?; \
+	wait $$core; integrator=$$?; \
+	cat build/logs/integrator.txt build/logs/adc.txt; \
+	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
+	test $$adc -eq 0 && test $$integrator -eq 0
 
-check: test signoff
-
-# a few conversions at the typical corner
-demo: all
-	signoff sim signoff/adc.toml adc_dc --corner tt
+check: test layout_rules signoff
 
 -include mk/*.mk
 

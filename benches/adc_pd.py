@@ -1,14 +1,50 @@
 #!/usr/bin/env python3
 # Power-down current bench
 
+import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import adcbench  # noqa: E402
 import adcmeas  # noqa: E402
+from spicetext import NetlistError, subcircuit  # noqa: E402
 
 PROBES = ["i(vavdd)", "i(vdvdd)"]
+ROOT = Path(__file__).resolve().parent.parent
+HARNESS_PORTS = ["avdd", "0", "dvdd", "0", "vinp", "vinm", "vrefp", "vrefm", "vcm", "clk", "pd"]
+
+
+def bootstrapped_switches():
+    """Gate and both sides of the main device of every bootstrapped switch, as probe names."""
+    cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    analog_ports, analog_body = subcircuit((ROOT / "netlist" / "adc_analog.spice").read_text(), "adc_analog")
+    core_ports, core_body = subcircuit(cells, "integrator")
+    analog_ports = [port.lower() for port in analog_ports]
+    core_ports = [port.lower() for port in core_ports]
+    core_line = next(line.split() for line in analog_body if line.split()[0].lower() == "xint")
+    core_nodes = [t.lower() for t in core_line[1:1 + len(core_ports)]]
+
+    # follow a net of the core up to the harness
+    def path(net):
+        net = net.lower()
+        if net not in core_ports:
+            return f"xadc.xint.{net}"
+        upper = core_nodes[core_ports.index(net)]
+        if upper == "avss":
+            return "0"
+        if upper in analog_ports:
+            return HARNESS_PORTS[analog_ports.index(upper)]
+        return f"xadc.{upper}"
+
+    switches = {}
+    for tokens in (line.split() for line in core_body):
+        if tokens[-1].lower() == "sw_boot":
+            name = tokens[0].lower()
+            switches[name] = (f"xadc.xint.{name}.gate", path(tokens[1]), path(tokens[2]))
+    if not switches:
+        raise adcmeas.MeasurementError("no bootstrapped switch in the integrator")
+    return switches
 
 
 def main():
@@ -18,16 +54,21 @@ def main():
         "vpd pd_s 0 {dvdd}",
     ])
     try:
-        columns = adcbench.run("adc_pd", sources, 3000.0, PROBES)
+        switches = bootstrapped_switches()
+        nodes = sorted({node for triple in switches.values() for node in triple if node != "0"})
+        columns = adcbench.run("adc_pd", sources, 3000.0, PROBES + nodes)
         iavdd = -adcbench.average(columns, "i(vavdd)", 1000.0, 3000.0)
         idvdd = -adcbench.average(columns, "i(vdvdd)", 1000.0, 3000.0)
-    except (adcbench.SimulationError, adcmeas.MeasurementError) as error:
+        vgs, worst = adcmeas.largest_gate_source(columns, switches, 1000e-9, 3000e-9)
+    except (adcbench.SimulationError, adcmeas.MeasurementError, NetlistError) as error:
         print(f"adc_pd: {error}", file=sys.stderr)
         return 1
 
     # the clock keeps running, so DVDD carries the phase generator's clock gates
     print(f"iavdd_ua = {abs(iavdd) * 1e6:.4f}")
     print(f"idvdd_ua = {abs(idvdd) * 1e6:.4f}")
+    print(f"adc_pd: largest gate-source voltage of a bootstrapped switch in power-down on {worst}", file=sys.stderr)
+    print(f"switch_vgs_max_v = {vgs:.4f}")
     return 0
 
 

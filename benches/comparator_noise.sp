@@ -39,7 +39,7 @@ XVT vtp vtp avdd avdd sg13_lv_pmos w=24u l=0.75u ng=1 m=1
 save v(clk) v(xt.x1) v(xt.x2) v(vtp) v(avdd) v(dvdd)
 
 * find the PMOS threshold and the integration time
-tran 2p 6n
+tran 5p 20n
 meas tran vdd_now find v(avdd) at=1n
 meas tran dvdd_now find v(dvdd) at=1n
 meas tran vtp_node find v(vtp) at=1n

@@ -10,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 import noisesum  # noqa: E402
+from spicetext import NetlistError, subcircuit  # noqa: E402
 
 VCM = 0.6
 VREF_HALF = 0.26
@@ -59,30 +60,6 @@ class BenchError(RuntimeError):
     pass
 
 
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw.strip())
-    return lines
-
-
-def subcircuit(text, name):
-    lines = logical_lines(text)
-    for index, line in enumerate(lines):
-        tokens = line.split()
-        if len(tokens) > 1 and tokens[0].lower() == ".subckt" and tokens[1].lower() == name:
-            body = []
-            for inner in lines[index + 1:]:
-                if inner.lower().startswith(".ends"):
-                    return tokens[2:], body
-                if inner and not inner.startswith("*"):
-                    body.append(inner)
-    raise BenchError(f"no subcircuit {name} in the netlist")
-
-
 def split_instance(line):
     tokens = line.split()
     nodes = [token for token in tokens[1:] if "=" not in token]
@@ -96,6 +73,15 @@ def cap_size(netlist, instance):
         if name.lower() == instance and model == "cap_cmim":
             return " ".join(p for p in params if p.split("=")[0] in ("w", "l"))
     raise BenchError(f"no capacitor {instance} in the integrator")
+
+
+def storage_units(netlist):
+    """The capacitors of CSP, the storage node of the positive half."""
+    units = [split_instance(line)[0].lower() for line in subcircuit(netlist, "integrator")[1]
+             if split_instance(line)[2] == "cap_cmim" and split_instance(line)[1][0].upper() == "CSP"]
+    if not units:
+        raise BenchError("no storage capacitor on CSP in the integrator")
+    return units
 
 
 def cap_area(netlist, instance):
@@ -132,7 +118,7 @@ def integrator_network(netlist, phase, inserts):
     main = next(line for line in subcircuit(netlist, "sw_boot")[1] if line.lower().startswith("xmmain"))
     main_params = " ".join(split_instance(main)[3])
     top = {port.lower(): port.lower() for port in ports}
-    top.update({"avss": "0", "avdd": "avdd"})
+    top.update({"avss": "0", "avdd": "avdd", "fbp": "outp", "fbm": "outm"})
     enables = PHASES[phase]
     moved = {(name.lower(), node.lower()) for _, (name, node), _ in inserts}
     out = []
@@ -203,6 +189,20 @@ def noise_runs(event, probe):
     return lines
 
 
+def spectrum_run(event, probe):
+    """Density of every source from F_START up, for the weighting of the integrations.
+
+    It runs first in its deck, because ngspice numbers plots on, and noise1
+    names the first spectrum only.
+    """
+    return ["", f"* {event} density",
+            f"noise {probe} vvcm dec {POINTS} {noisesum.F_START:g} {F_HIGH:g} 1",
+            "setplot noise1",
+            "set filetype=ascii",
+            f"write {event}_spectrum.raw",
+            "destroy all"]
+
+
 def operating_point_checks(name):
     return ["let op_outcm = (v(outp) + v(outm))/2 - v(vcm)",
             "let op_outdiff = v(outp) - v(outm)",
@@ -220,8 +220,8 @@ def strobe_runs(tint):
     The comparator integrates its input for tint, so the density is weighted
     by sinc^2(pi f tint), as in the comparator's own estimate.
     """
-    return ["", "* output noise in hold, as the comparator sees it",
-            f"noise v(outp,outm) vvcm dec {POINTS} {F_LOW:g} {F_HIGH:g} 1",
+    return ["", "* filtered output noise in hold, as the comparator sees it",
+            f"noise v(filtp,filtm) vvcm dec {POINTS} {F_LOW:g} {F_HIGH:g} 1",
             'echo "noise_run strobe all"',
             "print all",
             "setplot noise1",
@@ -254,6 +254,9 @@ def deck(name, netlist, header, cells, tint):
              f".include {header}",
              f".include {cells}",
              "",
+             "* more Newton iterations, without which the operating point falls back to a transient one",
+             ".option itl1=1000",
+             "",
              "* supplies and bias",
              "VDD avdd 0 {vdd}",
              "VDDD dvdd 0 {dvdd}",
@@ -267,12 +270,13 @@ def deck(name, netlist, header, cells, tint):
         lines += [f"V{node} {node}_board 0 {source}", f"R{node} {node}_board {node} 50 noisy=0"]
 
     # place the core, its load and DC levels
-    lines += ["", "* comparator load in reset", "xcmp outm outp 0 dec decb avdd 0 dvdd 0 comparator",
+    lines += ["", "* comparator filter and comparator load in reset", "xfilt outp outm filtp filtm 0 cmpfilter",
+              "xcmp filtm filtp 0 dec decb avdd 0 dvdd 0 comparator",
               "", "* integrator core"]
     lines += integrator_network(netlist, phase, inserts)
     lines += ["", "* DC levels of floating nodes"] + definers(phase)
     guesses = [f"v({node.lower()})={level(node, phase):.4f}" for pair in HELD for node in pair[:2]]
-    guesses += [f"v({node.lower()})={VCMI:.4f}" for node in SUMMING] + [f"v(outp)={VCM}", f"v(outm)={VCM}"]
+    guesses += [f"v({node.lower()})={VCMI:.4f}" for node in SUMMING] + [f"v({node})={VCM}" for node in ("outp", "outm", "filtp", "filtm")]
     lines += ["", "* starting guesses, without which the ss operating point can fail",
               ".nodeset " + " ".join(guesses)]
 
@@ -294,8 +298,9 @@ def deck(name, netlist, header, cells, tint):
                   "Inode_m 0 csm dc 0 ac 1 180",
                   "Vtest_ca test_ca 0 dc 0 ac 1",
                   f"Xtest_ca test_ca 0 cap_cmim {cap_size(netlist, 'xca_p')} m=1",
-                  "Vtest_cs test_cs 0 dc 0 ac 1",
-                  f"Xtest_cs test_cs 0 cap_cmim {cap_size(netlist, 'xcs_p')} m=1"]
+                  "Vtest_cs test_cs 0 dc 0 ac 1"]
+        lines += [f"Xtest_cs{k} test_cs 0 cap_cmim {cap_size(netlist, name)} m=1"
+                  for k, name in enumerate(storage_units(netlist), 1)]
 
     # check the operating point, measure capacitances
     saved = ["v(outp)", "v(outm)", "v(sp)", "v(sm)", "v(gap)", "v(gam)", "v(vcm)", "v(vcmi)", "i(vtest_unit)"]
@@ -326,6 +331,8 @@ def deck(name, netlist, header, cells, tint):
 
     # sweep the noise, which saves nothing under a save list
     lines.append("save all")
+    if name == "integrate":
+        lines += spectrum_run("integrate", "v(meter_integrate)")
     for event, _ in meters:
         lines += noise_runs(event, f"v(meter_{event})")
     if name == "autozero":
@@ -398,6 +405,9 @@ def check_sources(runs, netlist):
             raise BenchError(f"no {kind} resistor makes noise in the integrate deck")
         print(f"noise: {kind} resistor {loudest.strip('.')} gives {value * 1e6:.2f} uV on the integrate meter",
               file=sys.stderr)
+    strobe = runs[("strobe", "all")]
+    if strobe.find(".xfilt.xrfiltp.") <= 0.0:
+        raise BenchError("the comparator filter's resistor makes no noise in the strobe deck")
     for event, (_, plus, minus) in METERS.items():
         run = runs[(event, "high")]
         for switch, _ in (plus, minus):
@@ -405,7 +415,7 @@ def check_sources(runs, netlist):
                 raise BenchError(f"{event}: conducting switch {switch} reads no noise")
 
 
-def events(runs, measures, netlist, strobe_variance, comparator_uv):
+def events(runs, measures, netlist, strobe_variance, comparator_uv, folder):
     """Variance of each single event at the input."""
     bands = tuple(BANDS)
     switch = noisesum.is_switch
@@ -423,7 +433,15 @@ def events(runs, measures, netlist, strobe_variance, comparator_uv):
     c_ca = noisesum.measure(measures, "c_ca")
     c_cs = noisesum.measure(measures, "c_cs")
     gain = cap_area(netlist, "xcintp") / cap_area(netlist, "xc2")
-    ota = meter("integrate", amplifier)
+    alpha = 1.0 - c_cs / c_node
+
+    # weight the OTA's charge density over the integrations and the autozero
+    raw = folder / "integrate_spectrum.raw"
+    if not raw.exists():
+        raise BenchError(f"the integrate deck wrote no {raw.name}")
+    frequency, density = noisesum.read_spectrum(
+        raw.read_text(errors="replace"), lambda name: amplifier(name) and not name.endswith("_spectrum"))
+    scale = (METER_FARAD / noisesum.measure(measures, "c_unit_integrate")) ** 2
     return {
         "sample_c2": sum(meter("sample_c2", switch).values()),
         "sample_c1": sum(meter("sample_c1", switch).values()),
@@ -431,14 +449,13 @@ def events(runs, measures, netlist, strobe_variance, comparator_uv):
         "share": sum(meter("share", switch).values()),
         "release": sum(meter("release", switch).values()),
         "integration_switch": sum(meter("integrate", switch).values()),
-        "ota_low": ota["low"],
-        "ota_high": ota["high"],
+        "ota": noisesum.integration_variance(frequency, density * scale, alpha),
         "strobe": strobe_variance * gain ** 2,
         "autozero_ca": sum(noisesum.band_variances(runs, "autozero", bands).values()),
         "share_cs": sum(meter("share_cs", switch, c_node - c_ca).values()),
         "hold_cs": sum(meter("hold_cs", switch, c_cs).values()),
         "aux_ratio": noisesum.measure(measures, "aux_ratio"),
-        "alpha": 1.0 - c_cs / c_node,
+        "alpha": alpha,
         "comparator": (comparator_uv * 1e-6 * gain) ** 2,
     }
 
@@ -448,8 +465,16 @@ def main():
     header = os.environ["SIGNOFF_HEADER"]
     cells = os.environ["SIGNOFF_NETLIST"]
     netlist = Path(cells).read_text()
+
+    # The estimate rewrites the schematic's switches into each phase's states, so it
+    # reads the integrator from its schematic netlist even where the core is drawn.
+    schematic = ROOT / "build" / "xschem" / "integrator.spice"
+    if not schematic.exists():
+        print(f"noise: no schematic netlist {schematic}, run make netlists", file=sys.stderr)
+        return 1
+    netlist += "\n" + schematic.read_text()
     print("noise: estimate from .noise of each switching event at its phase's operating point, "
-          "not from a transient noise run", file=sys.stderr)
+          "on the integrator's schematic, not from a transient noise run", file=sys.stderr)
 
     runs = {}
     measures = {}
@@ -468,14 +493,16 @@ def main():
         check_sources(runs, netlist)
 
         # weigh and sum the shares
-        single = events(runs, measures, netlist, noisesum.measure(measures, "strobe_variance"), comparator_uv)
+        single = events(runs, measures, netlist, noisesum.measure(measures, "strobe_variance"), comparator_uv,
+                        folder)
         values = noisesum.shares(single)
-    except (BenchError, noisesum.NoiseOutputError, ValueError) as error:
+    except (BenchError, NetlistError, noisesum.NoiseOutputError, ValueError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
 
     print(f"noise: averaging fraction {single['alpha']:.4f}, auxiliary ratio {single['aux_ratio']:.4f}, "
           f"largest share {noisesum.largest(values)}", file=sys.stderr)
+    print(f"averaging_fraction = {single['alpha']:.4f}")
     for name in noisesum.SHARES:
         if name != "comparator":
             print(f"share_{name}_uv = {values[name] * 1e6:.2f}")

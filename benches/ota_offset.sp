@@ -31,84 +31,23 @@ vdvdd dvdd 0 {dvdd}
 vvcm vcmsrc 0 0.6
 rvcm vcmsrc vcm 50
 
-* bias the OTA and its common-mode loop
+* bias cell and integrator core, outputs joined to the feedback side
 xbias pd vcmi ibp_ota ibn_ota ibp_cmfb avdd 0 bias
-xota sp sm outp outm gap gam vcmfb ibp_ota ibn_ota avdd 0 ota
-xcmfb outp outm vcm vcmfb ibp_cmfb avdd 0 cmfb
+xint vinp vinm vrefp vrefm vcm vcmi s_smp s_rv s_cm s_sh s_is s_ix s_sz s_ov s_oo s_az s_as s_ac park
++ ibp_ota ibn_ota ibp_cmfb outp outm outp outm avdd 0 integrator
 
-* load the outputs with the comparator inputs
-xcmpp outp 0 cparasitic C=50f
-xcmpm outm 0 cparasitic C=50f
+* load the outputs with the comparator filter and the comparator, held in reset
+xfilt outp outm filtp filtm 0 cmpfilter
+xcmp filtm filtp 0 dec decb avdd 0 dvdd 0 comparator
 
-* place CINTP and its output plate switches
-xcintp sp om cap_cmim w=57.7u l=57.7u m=1
-xsoo_p outm om s_oo avdd 0 outm sw_boot
-xsov_p vcm om s_ov avdd 0 vcm sw_boot
-xmpko_p om park 0 0 sg13_lv_nmos l=0.5u w=0.3u ng=1 m=1
-xmsz_p sp s_sz vcmi 0 sg13_lv_nmos l=0.13u w=2u ng=1 m=1
-
-* hang C2 on the summing nodes through its open far-plate switches
-xc2 n2 r2 cap_cmim w=57.7u l=57.7u m=1
-xscm_p vcm n2 s_cm avdd 0 vcm sw_boot
-xmpk2_p n2 park 0 0 sg13_lv_nmos l=0.5u w=0.3u ng=1 m=1
-xmrv_p r2 s_rv vcmi 0 sg13_lv_nmos l=0.13u w=2u ng=1 m=1
-xmis_p r2 s_is sp 0 sg13_lv_nmos l=0.13u w=4u ng=1 m=1
-xmix_p r2 s_ix sm 0 sg13_lv_nmos l=0.13u w=4u ng=1 m=1
-
-* store the correction for GAP on CA and CS
-xca_p cap 0 cap_cmim w=14.1u l=14.1u m=1
-xcs_p csp 0 cap_cmim w=40u l=40u m=1
-xsoa_p outm cap s_az avdd 0 outm sw_boot
-xsaa_p cap gap s_az avdd 0 vcm sw_boot
-xsas_p csp gap s_as avdd 0 vcm sw_boot
-xsac_p cap csp s_ac avdd 0 vcm sw_boot
-xmpka_p cap park 0 0 sg13_lv_nmos l=0.5u w=0.3u ng=1 m=1
-xmpks_p csp park 0 0 sg13_lv_nmos l=0.5u w=0.3u ng=1 m=1
-
-* add the estimated wiring of the positive half
-xcw2_p n2 0 cparasitic C=40f
-xcw3_p r2 0 cparasitic C=30f
-xcw4_p sp 0 cparasitic C=40f
-xcw5_p om 0 cparasitic C=30f
-xcw6_p outm 0 cparasitic C=60f
-xcw7_p cap 0 cparasitic C=10f
-xcw8_p csp 0 cparasitic C=10f
-xcw9_p gap 0 cparasitic C=10f
-
-* place CINTM and its output plate switches
-xcintm sm op cap_cmim w=57.7u l=57.7u m=1
-xsoo_m outp op s_oo avdd 0 outp sw_boot
-xsov_m vcm op s_ov avdd 0 vcm sw_boot
-xmpko_m op park 0 0 sg13_lv_nmos l=0.5u w=0.3u ng=1 m=1
-xmsz_m sm s_sz vcmi 0 sg13_lv_nmos l=0.13u w=2u ng=1 m=1
-
-* hang C4 on the summing nodes through its open far-plate switches
-xc4 n4 r4 cap_cmim w=57.7u l=57.7u m=1
-xscm_m vcm n4 s_cm avdd 0 vcm sw_boot
-xmpk2_m n4 park 0 0 sg13_lv_nmos l=0.5u w=0.3u ng=1 m=1
-xmrv_m r4 s_rv vcmi 0 sg13_lv_nmos l=0.13u w=2u ng=1 m=1
-xmis_m r4 s_is sm 0 sg13_lv_nmos l=0.13u w=4u ng=1 m=1
-xmix_m r4 s_ix sp 0 sg13_lv_nmos l=0.13u w=4u ng=1 m=1
-
-* store the correction for GAM on CA and CS
-xca_m cam 0 cap_cmim w=14.1u l=14.1u m=1
-xcs_m csm 0 cap_cmim w=40u l=40u m=1
-xsoa_m outp cam s_az avdd 0 outp sw_boot
-xsaa_m cam gam s_az avdd 0 vcm sw_boot
-xsas_m csm gam s_as avdd 0 vcm sw_boot
-xsac_m cam csm s_ac avdd 0 vcm sw_boot
-xmpka_m cam park 0 0 sg13_lv_nmos l=0.5u w=0.3u ng=1 m=1
-xmpks_m csm park 0 0 sg13_lv_nmos l=0.5u w=0.3u ng=1 m=1
-
-* add the estimated wiring of the negative half
-xcw2_m n4 0 cparasitic C=40f
-xcw3_m r4 0 cparasitic C=30f
-xcw4_m sm 0 cparasitic C=40f
-xcw5_m op 0 cparasitic C=30f
-xcw6_m outp 0 cparasitic C=60f
-xcw7_m cam 0 cparasitic C=10f
-xcw8_m csm 0 cparasitic C=10f
-xcw9_m gam 0 cparasitic C=10f
+* hold the inputs and references at their levels, C1 and C3 idle
+vvin vinsrc 0 0.6
+rvinp vinsrc vinp 50
+rvinm vinsrc vinm 50
+vvrefp vrefp 0 0.86
+vvrefm vrefm 0 0.34
+vsmp s_smp 0 0
+vsh s_sh 0 0
 
 * load VCMI with its route
 xw_vcmi vcmi 0 cparasitic C=80f
@@ -116,8 +55,8 @@ xw_vcmi vcmi 0 cparasitic C=80f
 * hold the auxiliary gates at VCM for the raw offset
 * These bench switches are the project's own bootstrapped switch, so that they
 * pass VCM at every corner. They stay on the gates, off, for the rest of the run.
-xhold_p vcm gap hold avdd 0 vcm sw_boot
-xhold_m vcm gam hold avdd 0 vcm sw_boot
+xhold_p vcm xint.gap hold avdd 0 vcm sw_boot
+xhold_m vcm xint.gam hold avdd 0 vcm sw_boot
 
 * drive PD and the static enables through 100 ohm
 vpd pdsrc 0 pwl(0 {dvdd} {tw} {dvdd} {tw+tr} 0)
@@ -199,11 +138,11 @@ rsac acsrc s_ac 100
 xw_ac s_ac 0 cparasitic C=40f
 
 .control
-save v(sp) v(sm) v(outp) v(outm)
+save v(xint.sp) v(xint.sm) v(outp) v(outm)
 tran 1n $&tstop
 
 * form the input and output differentials
-let vin = v(sp) - v(sm)
+let vin = v(xint.sp) - v(xint.sm)
 let vout = v(outp) - v(outm)
 
 * preset every figure, so that a failed measure is caught below

@@ -13,7 +13,7 @@ xcload bload 0 cap_cmim w=57.7u l=57.7u m=1
 * Each 40 ns slot moves A to the next level while the switch is off, turns it on
 * and steps A down 20 mV at 25 ns. The drop across the switch over the current
 * into the load 0.5 ns later is the on-resistance. A stays within 0.3 to 0.9 V
-* for the whole run, so the stress figures below cover every point.
+* for the whole run, so the stress figures cover every point.
 ra asrc a 50
 va asrc 0 pwl(
 + 0n 0.3  25n 0.3  25.1n 0.28  40.5n 0.28
@@ -100,82 +100,13 @@ let toff = (tgate - ten) * 1e9
 echo toff_ns = $&toff
 echo vgs_on_0p9_v = $&vgson
 
-* take each device's largest drain, gate and source difference over the whole run
-* Pairs that touch EN swing to DVDD, so they are also kept apart for the runs
-* where DVDD differs from AVDD.
-let gnd = 0 * time
-define pair(x, y) vecmax(abs(x - y))
-let vavdd = 0
-let vdvdd = 0
-let dev = maxof(maxof(pair(v(a), v(xdut.gate)), pair(v(xdut.gate), v(b))), pair(v(a), v(b)))
-echo vmax_main_v = $&dev
-let vavdd = maxof(vavdd, dev)
-let dev = maxof(maxof(pair(v(a), v(xdut.gate)), pair(v(xdut.gate), v(xdut.bottom))), pair(v(a), v(xdut.bottom)))
-echo vmax_track_v = $&dev
-let vavdd = maxof(vavdd, dev)
-let dev = maxof(maxof(pair(v(xdut.bottom), v(xdut.off)), pair(v(xdut.off), gnd)), pair(v(xdut.bottom), gnd))
-echo vmax_bottom_v = $&dev
-let vavdd = maxof(vavdd, dev)
-let dev = maxof(maxof(pair(v(xdut.top), v(xdut.gate)), pair(v(xdut.gate), v(avdd))), pair(v(xdut.top), v(avdd)))
-echo vmax_charge_v = $&dev
-let vavdd = maxof(vavdd, dev)
-let dev = maxof(maxof(pair(v(xdut.gate), v(xdut.pgate)), pair(v(xdut.pgate), v(xdut.top))), pair(v(xdut.gate), v(xdut.top)))
-echo vmax_boost_v = $&dev
-let vavdd = maxof(vavdd, dev)
-let side = pair(v(xdut.pgate), v(xdut.bottom))
-let gate = maxof(pair(v(xdut.pgate), v(en)), pair(v(en), v(xdut.bottom)))
-let dev = maxof(side, gate)
-echo vmax_kick_v = $&dev
-let vavdd = maxof(vavdd, side)
-let vdvdd = maxof(vdvdd, gate)
-let dev = maxof(maxof(pair(v(xdut.pgate), v(xdut.gate)), pair(v(xdut.gate), v(xdut.bottom))), pair(v(xdut.pgate), v(xdut.bottom)))
-echo vmax_follow_v = $&dev
-let vavdd = maxof(vavdd, dev)
-let dev = maxof(maxof(pair(v(xdut.pgate), v(xdut.on)), pair(v(xdut.on), v(avdd))), pair(v(xdut.pgate), v(avdd)))
-echo vmax_release_v = $&dev
-let vavdd = maxof(vavdd, dev)
-let dev = maxof(maxof(pair(v(xdut.gate), v(avdd)), pair(v(avdd), v(xdut.on))), pair(v(xdut.gate), v(xdut.on)))
-echo vmax_cascode_v = $&dev
-let vavdd = maxof(vavdd, dev)
-let dev = maxof(maxof(pair(v(xdut.on), v(xdut.off)), pair(v(xdut.off), gnd)), pair(v(xdut.on), gnd))
-echo vmax_pulldown_v = $&dev
-let vavdd = maxof(vavdd, dev)
-let dev = maxof(maxof(pair(v(xdut.on), v(xdut.off)), pair(v(xdut.off), v(avdd))), pair(v(xdut.on), v(avdd)))
-echo vmax_pullup_v = $&dev
-let vavdd = maxof(vavdd, dev)
-let side = pair(v(xdut.off), gnd)
-let gate = maxof(pair(v(xdut.off), v(en)), pair(v(en), gnd))
-let dev = maxof(side, gate)
-echo vmax_invn_v = $&dev
-let vavdd = maxof(vavdd, side)
-let vdvdd = maxof(vdvdd, gate)
-let side = pair(v(xdut.off), v(avdd))
-let gate = maxof(pair(v(xdut.off), v(en)), pair(v(en), v(avdd)))
-let dev = maxof(side, gate)
-echo vmax_invp_v = $&dev
-let vavdd = maxof(vavdd, side)
-let vdvdd = maxof(vdvdd, gate)
-let dev = pair(v(xdut.top), v(xdut.bottom))
-echo vmax_boot_v = $&dev
-let vavdd = maxof(vavdd, dev)
-echo vmax_avdd_pairs_v = $&vavdd
-echo vmax_en_pairs_v = $&vdvdd
-let vmax = maxof(vavdd, vdvdd)
-echo vmax_terminal_v = $&vmax
-
-* report the bodies apart
-* Every bootstrapped NMOS switch with its body on AVSS, and a boost PMOS whose
-* well sits on the boosted plate, puts about A + AVDD from the boosted node to a
-* body. That is set by the topology, so it is left out of vmax_terminal_v.
-let body = maxof(pair(v(xdut.gate), gnd), pair(v(xdut.pgate), gnd))
-let body = maxof(body, maxof(pair(v(a), gnd), pair(v(b), gnd)))
-let body = maxof(body, maxof(pair(v(xdut.bottom), gnd), pair(v(en), gnd)))
-let body = maxof(body, maxof(pair(v(xdut.off), gnd), pair(v(xdut.on), gnd)))
-let body = maxof(body, maxof(pair(v(xdut.top), v(xdut.gate)), pair(v(xdut.top), v(xdut.pgate))))
-let body = maxof(body, maxof(pair(v(xdut.top), v(avdd)), pair(v(avdd), v(xdut.pgate))))
-let body = maxof(body, maxof(pair(v(avdd), v(xdut.on)), pair(v(avdd), v(xdut.off))))
-let body = maxof(body, pair(v(avdd), v(en)))
-echo vbody_max_v = $&body
+* write every net of the switch for the stress figures
+* tools/device_stress.py reads this file with the cell's netlist and prints
+* the largest voltage between each pair of terminals of every device, body
+* included. mk/sw_boot.mk runs it after the deck.
+set wr_singlescale
+set wr_vecnames
+wrdata nodes.txt v(a) v(b) v(en) v(avdd) v(xdut.gate) v(xdut.top) v(xdut.bottom) v(xdut.pgate) v(xdut.on) v(xdut.off)
 
 * average the AVDD current with EN low, then high
 let charge = integ(-i(vavdd))

@@ -28,6 +28,8 @@ C {ipin.sym} -1400 -200 0 0 {name=p21 lab=IBN_OTA}
 C {ipin.sym} -1400 -180 0 0 {name=p22 lab=IBP_CMFB}
 C {opin.sym} -1400 -160 0 0 {name=p23 lab=OUTP}
 C {opin.sym} -1400 -140 0 0 {name=p24 lab=OUTM}
+C {opin.sym} -1400 -80 0 0 {name=p27 lab=FBP}
+C {opin.sym} -1400 -60 0 0 {name=p28 lab=FBM}
 C {iopin.sym} -1400 -120 0 0 {name=p25 lab=AVDD}
 C {iopin.sym} -1400 -100 0 0 {name=p26 lab=AVSS}
 T {OTA and common-mode loop} -200 -760 0 0 0.2 0.2 {}
@@ -45,8 +47,8 @@ C {lab_pin.sym} 0 -780 0 0 {name=l36 lab=AVDD}
 C {lab_pin.sym} 0 -420 0 0 {name=l37 lab=AVSS}
 T {summing nodes SP and SM sit at VCMI} 70 -610 0 0 0.2 0.2 {}
 C {cmfb.sym} 500 -600 0 0 {name=xcmfb}
-C {lab_pin.sym} 380 -660 0 0 {name=l38 lab=OUTP}
-C {lab_pin.sym} 380 -620 0 0 {name=l39 lab=OUTM}
+C {lab_pin.sym} 380 -660 0 0 {name=l38 lab=FBP}
+C {lab_pin.sym} 380 -620 0 0 {name=l39 lab=FBM}
 C {lab_pin.sym} 380 -580 0 0 {name=l40 lab=VCM}
 C {lab_pin.sym} 620 -660 2 0 {name=l41 lab=VCMFB}
 C {lab_pin.sym} 380 -540 0 0 {name=l42 lab=IBP_CMFB}
@@ -78,8 +80,8 @@ C {lab_pin.sym} 330 180 2 0 {name=l58 lab=N1}
 C {lab_pin.sym} 170 220 0 0 {name=l59 lab=S_SH}
 C {lab_pin.sym} 250 120 0 0 {name=l60 lab=AVDD}
 C {lab_pin.sym} 250 280 0 0 {name=l61 lab=AVSS}
-C {lab_pin.sym} 330 220 2 0 {name=l62 lab=N2}
-T {share switch, A side on the C2 node} 320 190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 330 220 2 0 {name=l62 lab=VCM}
+T {share switch, A side on the C2 node, boost tracks VCM so that no charge is taken from the shared nodes} 320 190 0 0 0.2 0.2 {}
 C {sw_boot.sym} 0 400 0 0 {name=xdmb1_p}
 C {lab_pin.sym} -80 380 0 0 {name=l63 lab=VCM}
 C {lab_pin.sym} 80 380 2 0 {name=l64 lab=N1}
@@ -154,12 +156,12 @@ C {lab_pin.sym} 620 630 2 0 {name=l115 lab=VCMI}
 C {lab_pin.sym} 620 600 2 0 {name=l116 lab=AVSS}
 T {holds the summing node during autozero} 670 590 0 0 0.2 0.2 {}
 C {sw_boot.sym} 0 800 0 0 {name=xsoo_p}
-C {lab_pin.sym} -80 780 0 0 {name=l117 lab=OUTM}
+C {lab_pin.sym} -80 780 0 0 {name=l117 lab=FBM}
 C {lab_pin.sym} 80 780 2 0 {name=l118 lab=OM}
 C {lab_pin.sym} -80 820 0 0 {name=l119 lab=S_OO}
 C {lab_pin.sym} 0 720 0 0 {name=l120 lab=AVDD}
 C {lab_pin.sym} 0 880 0 0 {name=l121 lab=AVSS}
-C {lab_pin.sym} 80 820 2 0 {name=l122 lab=OUTM}
+C {lab_pin.sym} 80 820 2 0 {name=l122 lab=FBM}
 C {sw_boot.sym} 250 800 0 0 {name=xsov_p}
 C {lab_pin.sym} 170 780 0 0 {name=l123 lab=VCM}
 C {lab_pin.sym} 330 780 2 0 {name=l124 lab=OM}
@@ -177,17 +179,23 @@ C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=ca_p model=cap_cmim w=14.1u l=14.1u 
 C {lab_pin.sym} 0 970 0 0 {name=l133 lab=CAP}
 C {lab_pin.sym} 0 1030 0 0 {name=l134 lab=AVSS}
 T {CA 0.3 pF} 70 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 1000 0 0 {name=cs_p model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 1000 0 0 {name=cs1_p model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 970 0 0 {name=l135 lab=CSP}
 C {lab_pin.sym} 200 1030 0 0 {name=l136 lab=AVSS}
-T {CS 2.4 pF, CA/(CA+CS) = 1/9} 270 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 1000 0 0 {name=cs2_p model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 970 0 0 {name=lcs1p lab=CSP}
+C {lab_pin.sym} 1600 1030 0 0 {name=lcg1p lab=AVSS}
+C {sg13g2_pr/cap_cmim.sym} 2600 1000 0 0 {name=cs3_p model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 2600 970 0 0 {name=lcs2p lab=CSP}
+C {lab_pin.sym} 2600 1030 0 0 {name=lcg2p lab=AVSS}
+T {CS, three 5 pF units in the array ring, averaging fraction near 1/30} 270 990 0 0 0.2 0.2 {}
 C {sw_boot.sym} 400 1000 0 0 {name=xsoa_p}
-C {lab_pin.sym} 320 980 0 0 {name=l137 lab=OUTM}
+C {lab_pin.sym} 320 980 0 0 {name=l137 lab=FBM}
 C {lab_pin.sym} 480 980 2 0 {name=l138 lab=CAP}
 C {lab_pin.sym} 320 1020 0 0 {name=l139 lab=S_AZ}
 C {lab_pin.sym} 400 920 0 0 {name=l140 lab=AVDD}
 C {lab_pin.sym} 400 1080 0 0 {name=l141 lab=AVSS}
-C {lab_pin.sym} 480 1020 2 0 {name=l142 lab=OUTM}
+C {lab_pin.sym} 480 1020 2 0 {name=l142 lab=FBM}
 T {output onto CA, opposite auxiliary gate} 470 990 0 0 0.2 0.2 {}
 C {sw_boot.sym} 650 1000 0 0 {name=xsaa_p}
 C {lab_pin.sym} 570 980 0 0 {name=l143 lab=CAP}
@@ -222,34 +230,6 @@ C {lab_pin.sym} 1020 970 2 0 {name=l165 lab=CSP}
 C {lab_pin.sym} 980 1000 0 0 {name=l166 lab=PARK}
 C {lab_pin.sym} 1020 1030 2 0 {name=l167 lab=AVSS}
 C {lab_pin.sym} 1020 1000 2 0 {name=l168 lab=AVSS}
-T {estimated wiring} 1300 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 50 0 0 {name=cw1_p model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 1300 20 0 0 {name=l169 lab=N1}
-C {lab_pin.sym} 1300 80 0 0 {name=l170 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 1400 50 0 0 {name=cw2_p model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 1400 20 0 0 {name=l171 lab=N2}
-C {lab_pin.sym} 1400 80 0 0 {name=l172 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 1500 50 0 0 {name=cw3_p model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1500 20 0 0 {name=l173 lab=R2}
-C {lab_pin.sym} 1500 80 0 0 {name=l174 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 1600 50 0 0 {name=cw4_p model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 1600 20 0 0 {name=l175 lab=SP}
-C {lab_pin.sym} 1600 80 0 0 {name=l176 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 1700 50 0 0 {name=cw5_p model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1700 20 0 0 {name=l177 lab=OM}
-C {lab_pin.sym} 1700 80 0 0 {name=l178 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 1800 50 0 0 {name=cw6_p model=cparasitic C=60f spiceprefix=X}
-C {lab_pin.sym} 1800 20 0 0 {name=l179 lab=OUTM}
-C {lab_pin.sym} 1800 80 0 0 {name=l180 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 1300 250 0 0 {name=cw7_p model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1300 220 0 0 {name=l181 lab=CAP}
-C {lab_pin.sym} 1300 280 0 0 {name=l182 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 1400 250 0 0 {name=cw8_p model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1400 220 0 0 {name=l183 lab=CSP}
-C {lab_pin.sym} 1400 280 0 0 {name=l184 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 1500 250 0 0 {name=cw9_p model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1500 220 0 0 {name=l185 lab=GAP}
-C {lab_pin.sym} 1500 280 0 0 {name=l186 lab=AVSS}
 T {charge-sharing DAC, negative half} -200 1280 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1400 0 0 {name=c3 model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1370 0 0 {name=l187 lab=N3}
@@ -276,8 +256,8 @@ C {lab_pin.sym} 330 1580 2 0 {name=l200 lab=N3}
 C {lab_pin.sym} 170 1620 0 0 {name=l201 lab=S_SH}
 C {lab_pin.sym} 250 1520 0 0 {name=l202 lab=AVDD}
 C {lab_pin.sym} 250 1680 0 0 {name=l203 lab=AVSS}
-C {lab_pin.sym} 330 1620 2 0 {name=l204 lab=N4}
-T {share switch, A side on the C2 node} 320 1590 0 0 0.2 0.2 {}
+C {lab_pin.sym} 330 1620 2 0 {name=l204 lab=VCM}
+T {share switch, A side on the C2 node, boost tracks VCM so that no charge is taken from the shared nodes} 320 1590 0 0 0.2 0.2 {}
 C {sw_boot.sym} 0 1800 0 0 {name=xdmb1_m}
 C {lab_pin.sym} -80 1780 0 0 {name=l205 lab=VCM}
 C {lab_pin.sym} 80 1780 2 0 {name=l206 lab=N3}
@@ -352,12 +332,12 @@ C {lab_pin.sym} 620 2030 2 0 {name=l257 lab=VCMI}
 C {lab_pin.sym} 620 2000 2 0 {name=l258 lab=AVSS}
 T {holds the summing node during autozero} 670 1990 0 0 0.2 0.2 {}
 C {sw_boot.sym} 0 2200 0 0 {name=xsoo_m}
-C {lab_pin.sym} -80 2180 0 0 {name=l259 lab=OUTP}
+C {lab_pin.sym} -80 2180 0 0 {name=l259 lab=FBP}
 C {lab_pin.sym} 80 2180 2 0 {name=l260 lab=OP}
 C {lab_pin.sym} -80 2220 0 0 {name=l261 lab=S_OO}
 C {lab_pin.sym} 0 2120 0 0 {name=l262 lab=AVDD}
 C {lab_pin.sym} 0 2280 0 0 {name=l263 lab=AVSS}
-C {lab_pin.sym} 80 2220 2 0 {name=l264 lab=OUTP}
+C {lab_pin.sym} 80 2220 2 0 {name=l264 lab=FBP}
 C {sw_boot.sym} 250 2200 0 0 {name=xsov_m}
 C {lab_pin.sym} 170 2180 0 0 {name=l265 lab=VCM}
 C {lab_pin.sym} 330 2180 2 0 {name=l266 lab=OP}
@@ -375,17 +355,23 @@ C {sg13g2_pr/cap_cmim.sym} 0 2400 0 0 {name=ca_m model=cap_cmim w=14.1u l=14.1u 
 C {lab_pin.sym} 0 2370 0 0 {name=l275 lab=CAM}
 C {lab_pin.sym} 0 2430 0 0 {name=l276 lab=AVSS}
 T {CA 0.3 pF} 70 2390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 2400 0 0 {name=cs_m model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 2400 0 0 {name=cs1_m model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 2370 0 0 {name=l277 lab=CSM}
 C {lab_pin.sym} 200 2430 0 0 {name=l278 lab=AVSS}
-T {CS 2.4 pF, CA/(CA+CS) = 1/9} 270 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 2400 0 0 {name=cs2_m model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 2370 0 0 {name=lcs1m lab=CSM}
+C {lab_pin.sym} 1600 2430 0 0 {name=lcg1m lab=AVSS}
+C {sg13g2_pr/cap_cmim.sym} 2600 2400 0 0 {name=cs3_m model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 2600 2370 0 0 {name=lcs2m lab=CSM}
+C {lab_pin.sym} 2600 2430 0 0 {name=lcg2m lab=AVSS}
+T {CS, three 5 pF units in the array ring, averaging fraction near 1/30} 270 2390 0 0 0.2 0.2 {}
 C {sw_boot.sym} 400 2400 0 0 {name=xsoa_m}
-C {lab_pin.sym} 320 2380 0 0 {name=l279 lab=OUTP}
+C {lab_pin.sym} 320 2380 0 0 {name=l279 lab=FBP}
 C {lab_pin.sym} 480 2380 2 0 {name=l280 lab=CAM}
 C {lab_pin.sym} 320 2420 0 0 {name=l281 lab=S_AZ}
 C {lab_pin.sym} 400 2320 0 0 {name=l282 lab=AVDD}
 C {lab_pin.sym} 400 2480 0 0 {name=l283 lab=AVSS}
-C {lab_pin.sym} 480 2420 2 0 {name=l284 lab=OUTP}
+C {lab_pin.sym} 480 2420 2 0 {name=l284 lab=FBP}
 T {output onto CA, opposite auxiliary gate} 470 2390 0 0 0.2 0.2 {}
 C {sw_boot.sym} 650 2400 0 0 {name=xsaa_m}
 C {lab_pin.sym} 570 2380 0 0 {name=l285 lab=CAM}
@@ -420,31 +406,3 @@ C {lab_pin.sym} 1020 2370 2 0 {name=l307 lab=CSM}
 C {lab_pin.sym} 980 2400 0 0 {name=l308 lab=PARK}
 C {lab_pin.sym} 1020 2430 2 0 {name=l309 lab=AVSS}
 C {lab_pin.sym} 1020 2400 2 0 {name=l310 lab=AVSS}
-T {estimated wiring} 1300 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 1450 0 0 {name=cw1_m model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 1300 1420 0 0 {name=l311 lab=N3}
-C {lab_pin.sym} 1300 1480 0 0 {name=l312 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 1400 1450 0 0 {name=cw2_m model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 1400 1420 0 0 {name=l313 lab=N4}
-C {lab_pin.sym} 1400 1480 0 0 {name=l314 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 1500 1450 0 0 {name=cw3_m model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1500 1420 0 0 {name=l315 lab=R4}
-C {lab_pin.sym} 1500 1480 0 0 {name=l316 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 1600 1450 0 0 {name=cw4_m model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 1600 1420 0 0 {name=l317 lab=SM}
-C {lab_pin.sym} 1600 1480 0 0 {name=l318 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 1700 1450 0 0 {name=cw5_m model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1700 1420 0 0 {name=l319 lab=OP}
-C {lab_pin.sym} 1700 1480 0 0 {name=l320 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 1800 1450 0 0 {name=cw6_m model=cparasitic C=60f spiceprefix=X}
-C {lab_pin.sym} 1800 1420 0 0 {name=l321 lab=OUTP}
-C {lab_pin.sym} 1800 1480 0 0 {name=l322 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 1300 1650 0 0 {name=cw7_m model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1300 1620 0 0 {name=l323 lab=CAM}
-C {lab_pin.sym} 1300 1680 0 0 {name=l324 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 1400 1650 0 0 {name=cw8_m model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1400 1620 0 0 {name=l325 lab=CSM}
-C {lab_pin.sym} 1400 1680 0 0 {name=l326 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 1500 1650 0 0 {name=cw9_m model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1500 1620 0 0 {name=l327 lab=GAM}
-C {lab_pin.sym} 1500 1680 0 0 {name=l328 lab=AVSS}

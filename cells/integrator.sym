@@ -83,6 +83,12 @@ T {OUTP} 95 -226 0 1 0.15 0.15 {}
 B 5 117.5 -202.5 122.5 -197.5 {name=OUTM dir=out}
 L 4 100 -200 120 -200 {}
 T {OUTM} 95 -206 0 1 0.15 0.15 {}
+B 5 117.5 -142.5 122.5 -137.5 {name=FBP dir=out}
+L 4 100 -140 120 -140 {}
+T {FBP} 95 -146 0 1 0.15 0.15 {}
+B 5 117.5 -122.5 122.5 -117.5 {name=FBM dir=out}
+L 4 100 -120 120 -120 {}
+T {FBM} 95 -126 0 1 0.15 0.15 {}
 B 5 117.5 -182.5 122.5 -177.5 {name=AVDD dir=inout}
 L 4 100 -180 120 -180 {}
 T {AVDD} 95 -186 0 1 0.15 0.15 {}

@@ -10,19 +10,19 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IBP}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=IBP}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=AVDD}
 T {IBP diode, two 4u/1u units at 5 uA} -20 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=Mtail l=1u w=56u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=Mtail l=1u w=180u ng=45 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=AVDD}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=IBP}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=TAIL}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=AVDD}
 T {tail, 14 units for 70 uA} 380 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=Minp l=0.5u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=Minp l=0.5u w=256u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=TAIL}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=INP}
 C {lab_pin.sym} 820 30 0 1 {name=l11 lab=FOLDP}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=TAIL}
 T {input pair in weak inversion, low VSG at ss_cold} 780 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=Minm l=0.5u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=Minm l=0.5u w=256u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l13 lab=TAIL}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=INM}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=FOLDM}
@@ -34,13 +34,13 @@ C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=IBN}
 C {lab_pin.sym} 1620 30 0 1 {name=l19 lab=AVSS}
 C {lab_pin.sym} 1620 0 0 1 {name=l20 lab=AVSS}
 T {IBN diode, two 8u/2u units at 5 uA} 1580 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=Msinkp l=2u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=Msinkp l=2u w=200u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 1 {name=l21 lab=FOLDP}
 C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=IBN}
 C {lab_pin.sym} 2020 30 0 1 {name=l23 lab=AVSS}
 C {lab_pin.sym} 2020 0 0 1 {name=l24 lab=AVSS}
 T {folding sink, 10 units for 50 uA} 1980 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=Msinkm l=2u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=Msinkm l=2u w=200u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l25 lab=FOLDM}
 C {lab_pin.sym} -20 260 0 0 {name=l26 lab=IBN}
 C {lab_pin.sym} 20 290 0 1 {name=l27 lab=AVSS}
@@ -76,13 +76,13 @@ C {lab_pin.sym} 1980 260 0 0 {name=l46 lab=CASCN}
 C {lab_pin.sym} 2020 290 0 1 {name=l47 lab=REFN}
 C {lab_pin.sym} 2020 260 0 1 {name=l48 lab=AVSS}
 T {replica at the cascode's current density} 1980 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=Mloadfixp l=1u w=11u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=Mloadfixp l=1u w=9u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l49 lab=AVDD}
 C {lab_pin.sym} -20 520 0 0 {name=l50 lab=IBP}
 C {lab_pin.sym} 20 550 0 1 {name=l51 lab=TOPP}
 C {lab_pin.sym} 20 520 0 1 {name=l52 lab=AVDD}
 T {fixed share of the load, about 12 uA} -20 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 520 0 0 {name=Mloadfixm l=1u w=11u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 520 0 0 {name=Mloadfixm l=1u w=9u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 490 0 1 {name=l53 lab=AVDD}
 C {lab_pin.sym} 380 520 0 0 {name=l54 lab=IBP}
 C {lab_pin.sym} 420 550 0 1 {name=l55 lab=TOPM}
@@ -170,19 +170,19 @@ C {lab_pin.sym} 1180 1040 0 0 {name=l108 lab=IBN}
 C {lab_pin.sym} 1220 1070 0 1 {name=l109 lab=AVSS}
 C {lab_pin.sym} 1220 1040 0 1 {name=l110 lab=AVSS}
 T {second stage load, L = 2u for ro} 1180 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 1040 0 0 {name=Cmillerp model=cap_cmim w=27u l=27u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 1040 0 0 {name=Cmillerp model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 1010 0 1 {name=l111 lab=STAGEP}
 C {lab_pin.sym} 1600 1070 0 1 {name=l112 lab=ZEROP}
 T {Miller cap, 1.1 pF, bottom plate on the resistor} 1580 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 1040 0 0 {name=Cmillerm model=cap_cmim w=27u l=27u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 1040 0 0 {name=Cmillerm model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 1010 0 1 {name=l113 lab=STAGEM}
 C {lab_pin.sym} 2000 1070 0 1 {name=l114 lab=ZEROM}
 T {Miller cap, 1.1 pF} 1980 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1300 0 0 {name=Rzerop w=1u l=9u model=rppd body=AVSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1300 0 0 {name=Rzerop w=1u l=6u model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1270 0 1 {name=l115 lab=ZEROP}
 C {lab_pin.sym} 0 1330 0 1 {name=l116 lab=OUTP}
 T {2.4 k, zero near the integrate second pole} -20 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 1300 0 0 {name=Rzerom w=1u l=9u model=rppd body=AVSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 1300 0 0 {name=Rzerom w=1u l=6u model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 1270 0 1 {name=l117 lab=ZEROM}
 C {lab_pin.sym} 400 1330 0 1 {name=l118 lab=OUTM}
 T {2.4 k nulling resistor} 380 1350 0 0 0.2 0.2 {}

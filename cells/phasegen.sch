@@ -267,11 +267,12 @@ C {lab_pin.sym} 1240 180 0 0 {name=l182 lab=az}
 C {lab_pin.sym} 1240 220 0 0 {name=l183 lab=az_d1}
 C {lab_pin.sym} 1360 200 2 0 {name=l184 lab=S_AZ}
 T {outputs leave CA first} 1370 190 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 1300 300 0 0 {name=xo_as VDD=DVDD VSS=DVSS prefix=sg13g2_}
-C {lab_pin.sym} 1240 280 0 0 {name=l185 lab=az}
-C {lab_pin.sym} 1240 320 0 0 {name=l186 lab=az_d1}
+C {sg13g2_stdcells/sg13g2_nor3_1.sym} 1300 300 0 0 {name=xo_as VDD=DVDD VSS=DVSS prefix=sg13g2_}
+C {lab_pin.sym} 1240 260 0 0 {name=l185 lab=az}
+C {lab_pin.sym} 1240 300 0 0 {name=l186 lab=az_d1}
+C {lab_pin.sym} 1240 340 0 0 {name=l186b lab=EN_PARK}
 C {lab_pin.sym} 1360 300 2 0 {name=l187 lab=S_AS}
-T {auxiliary gates move onto CS one delay later} 1370 290 0 0 0.2 0.2 {}
+T {auxiliary gates move onto CS one delay later, never in power-down} 1370 290 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_and2_2.sym} 1300 400 0 0 {name=xo_ac VDD=DVDD VSS=DVSS prefix=sg13g2_}
 C {lab_pin.sym} 1240 380 0 0 {name=l188 lab=ac}
 C {lab_pin.sym} 1240 420 0 0 {name=l189 lab=ac_d}

@@ -34,7 +34,7 @@ PD high stops the bias, the OTA and the comparator, holds the sequencer in reset
 Characteristics
 ---------------
 
-The figures come from the schematic (transistor level with estimated wire loads) and from one whole run of ``signoff run signoff/adc.toml -j 6`` on commit bd5ddab (2026-12-24), the run that the README's table names. A range spans the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 105 C); a single figure is the worst corner unless a corner is named. No layout has been drawn, so nothing here is from an extracted netlist.
+Each figure names whether it comes from the schematic or the extracted integrator core and which bench made it. The integrator core is drawn (``layout/integrator.tcl``) and its schematic carries no wire-load estimates. A range spans the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 105 C); a single figure is the worst corner unless a corner is named.
 
 .. list-table::
    :header-rows: 1
@@ -57,64 +57,62 @@ The figures come from the schematic (transistor level with estimated wire loads)
      - by design
    * - INL, eight DC inputs, straight-line fit
      - at most 1.5 LSB at tt, 3 LSB at every corner
-     - 0.667 LSB (tt), 0.81 LSB (ff_hot)
-     - adc_dc
+     - 0.667 LSB, worst at tt
+     - schematic, adc_dc, every corner
    * - Gain error, raw
      - reported
-     - 0.35 % (tt) to 0.56 %
-     - adc_dc
+     - -0.61 to +0.13 %
+     - schematic, adc_dc, every corner
    * - Offset, raw
      - reported
      - 0 LSB at every corner
-     - adc_dc
+     - schematic, adc_dc, every corner
    * - Offset after autozero, 3 sigma of 10 mismatch samples
      - within 12 LSB (stretch)
-     - -5.1 to +5.7 LSB
-     - adc_offset, tt
+     - -553 to +476 LSB, not met (the bias collapsed in some samples)
+     - schematic, adc_offset, tt
    * - Input-referred noise at 105 C, estimate from .noise
      - at most 300 uV
-     - 502 to 615 uV, not met
-     - noise
+     - 262 to 293 uV
+     - schematic, noise, worst at ff_hot
    * - Comparator noise at 105 C, estimate from .noise
      - at most 200 uV
-     - 74 to 105 uV
-     - noise
+     - 47 to 65 uV
+     - schematic, noise, worst at ff_hot
    * - Wake-up from PD release to the first valid code
      - at most 5 us
      - 4.26 us
-     - adc_wake
-   * - First code after wake-up against the tenth, 3 mV OTA offset
+     - extracted core, single adc_wake run, tt
+   * - First code after wake-up against the settled code, 3 mV OTA offset
      - at most 2 LSB
-     - 0 to 1 LSB
-     - adc_wake
+     - 7 LSB, not met
+     - extracted core, single adc_wake run, tt
    * - AVDD power at 500 kS/s
      - at most 700 uW at tt
-     - 445 uW (tt); 268 uW (ss_cold), 788 uW (ff_hot)
-     - adc_wake
-   * - DVDD power at 500 kS/s
-     - reported
-     - 26.5 uW (tt), 23 to 31 uW
-     - adc_wake
+     - 652.8 uW
+     - schematic, adc_wake, tt
    * - AVDD current in power-down
      - at most 5 uA at ff_hot
-     - 3.26 uA
-     - adc_pd, ff_hot
+     - 5.46 uA, not met
+     - schematic, adc_pd, ff_hot
    * - OTA DC gain, loaded
      - at least 66 dB
-     - 77.1 dB
-     - ota_loop
+     - 79.3 to 81.2 dB at tt and ff_hot; ss_cold not measured
+     - schematic, single ota_loop runs
    * - OTA phase margin, differential / CMFB
      - at least 55 deg
-     - 63.2 / 60.5 deg
-     - ota_loop
+     - 77.4 / 69.2 deg, worst of tt and ff_hot; ss_cold not measured
+     - schematic, single ota_loop runs
    * - OTA offset after autozero, 3 sigma of 30
      - within 0.5 mV
-     - -0.093 to +0.081 mV
-     - ota_offset, tt
+     - 2.76 mV, not met
+     - schematic, ota_offset, tt
    * - Bias start-up to 1 %
      - at most 1.5 us
-     - 0.55 us
-     - bias_start
+     - 0.63 us
+     - schematic, bias_start, ss_cold
+
+Figures without a named single run come from the clean-clone CI run of commit 2ba8ad4 on 2026-12-24 (``signoff run signoff/adc.toml``); the single runs are ``signoff sim signoff/adc.toml BENCH --corner CORNER`` runs of the same day, named in the design notes.
 
 Curves
 ------
@@ -123,4 +121,4 @@ Curves
 
 .. image:: plots/residue.png
 
-The plots are made by ``tools/datasheet_plots.py`` from the waveforms of the ``adc_dc`` run at tt in the whole run of ``signoff run signoff/adc.toml -j 6`` on 2026-12-24, the run that the table above comes from; each plot's title names it.
+The plots are made by ``tools/datasheet_plots.py`` from the waveforms of the ``adc_dc`` run at tt in an earlier whole run of ``signoff run signoff/adc.toml -j 6`` on 2026-12-24, on the first transistor circuit; each plot's title names it. They have not been made again for the present circuit.

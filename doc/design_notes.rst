@@ -81,8 +81,174 @@ Averaging autozero walked away from its first value
 
 In ``ota_offset`` with mismatch the residual after the first autozero was small (3 sigma 0.118 mV over 8 samples at tt), but it grew after every normal cycle (0.22, 0.33 and 0.42 mV after three), and a 25-cycle run settled at -0.24 and +0.41 mV for two samples. Three bootstrapped switches (CA onto the auxiliary gate, the auxiliary gate onto CS, and CA onto CS) had their tracked side on undriven storage nodes, so at every turn-on the tracking device charged the boost capacitor's bottom plate from CA or CS. The common mode of CS walked from 0.58 V to about 0.40 V and took the auxiliary pair's tail with it. ``sw_boot`` now has a REF pin for the tracking device. REF is the driven side A everywhere except on those three switches, where it is VCM, because the storage nodes sit within a few tens of millivolts of VCM. A scratch copy of the switch with this change settled at -0.007 mV for the first sample.
 
+Noise row: estimate corrected, then three attempts
+--------------------------------------------------
+
+The first estimate weighted every frequency from 10 to 600 kHz by 100 and dropped everything below 10 kHz. The noise bench now reads the OTA's charge density at the integrate meter from 100 Hz up, weights it by the kernel of ten integrations one bit period apart, sin^2(pi f N T)/sin^2(pi f T), and by the high-pass of the averaging autozero, and integrates it (``tools/noisesum.py``, tested in ``tests/test_noisesum.py``). The device vectors of ngspice's spectrum were at first summed together with their own sources, which doubled the OTA share; only one vector a device is now kept, and the sum is checked against ``onoise_spectrum``.
+
+Each attempt below was run with ``signoff sim signoff/adc.toml noise --corner ff_hot`` (105 C, the worst corner). The shares are in uV at the input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - OTA
+     - Strobe
+     - Autozero
+     - Comparator
+     - Total
+   * - 1
+     - CS of three 5 pF units a side (fraction 0.036), an RC filter of 2.4 kohm rppd and 4.4 pF cap_cmim a side in front of the comparator (new cell ``cmpfilter``)
+     - 381
+     - 88
+     - 102
+     - 105
+     - 462
+   * - 2
+     - Miller capacitors 1.09 to 3.04 pF, first stage 72 to 140 uA with a 160 um input pair
+     - 251
+     - 71
+     - 51
+     - 105
+     - 348
+   * - 3
+     - Miller capacitors 5 pF, first stage 225 uA with a 256 um input pair, Rz 2.4 to 1.6 kohm, the fixed loads 11 to 9 um so that the CMFB share sits near its middle, and comparator integration capacitors 0.86 to 2.65 pF
+     - 191
+     - 64
+     - 33
+     - 65
+     - 292
+   * - 3, on the integrator's schematic without wire loads
+     - none
+     - 
+     - 
+     - 
+     - 
+     - 293
+
+In attempt 2 the input pair's thermal noise integrated over the loop's bandwidth was the largest part of the OTA share (137 uV a device) and flicker the next (82 uV), so the third attempt raised the Miller capacitor rather than the gate area alone. The integration switches' kT/C stays at about 198 uV, so the row is met with little left over. At tt the total is 275 uV and at ss_cold 261 uV (both at 105 C). The averaging fraction is printed by the noise bench and held at 1/16 or less by a row of the project's own configuration.
+
+The third attempt costs 510 uA of AVDD at tt in the OTA, CMFB and bias (ota_loop at tt, integrate), about 610 uW before the comparator and switches. The integrate crossover fell from 34 to 17.7 MHz at tt, with 84 degrees of margin.
+
+Comparator integration time outran its bench
+--------------------------------------------
+
+With the larger integration capacitors the comparator's free copy in ``comparator_noise.sp`` had not reached the end of its integration within the 6 ns transient at ss_cold (6.4 ns are needed), and every later line failed. The transient now runs 20 ns.
+
+Power-down current rose with the larger tail
+--------------------------------------------
+
+``adc_pd`` at ff_hot gave 5.40 uA against 5 uA after the third noise attempt (3.26 uA before). The 180 um tail PMOS leaks about 3.1 uA at zero VSG at ff_hot, and the same current passes the input pair and the folding sinks. Feeding the tail from the second stage's power-down header (with the header widened to 400 um and the fixed loads retuned to 13 um) brought the cell to 2.4 uA in an operating point at ff_hot, but the noise bench's integrate, reset and strobe decks and the loop bench then lost their Newton operating points, so the change was taken back. The row stands in the pending list with its figure.
+
+Loop bench operating point at ss_cold
+-------------------------------------
+
+Holding the integrator and the bias cells, the loop bench found no Newton operating point at ss_cold. The bias cell alone converges and so does the core with ideal bias currents, but not both together, and an on bootstrapped switch has no DC state at all, because its boost capacitor floats. Each boost capacitor is now tied through 10 Mohm to AVDD, as it is charged, and the holding resistors were lowered (100 kohm on the summing nodes, 10 Mohm across CINT, 1 Mohm on the plates) so that ngspice's transient fallback settles within its 50 us (``.option optran``). The bench's operating point checks decide whether that point is used.
+
+VCMI reference's pnp stalled the whole-ADC runs
+-----------------------------------------------
+
+The emitter of the pnp in the VCMI reference is fed by a PMOS mirror and carried only the pnp's own 28 fF, so it followed the mirror's gate (0.31 to 0.71 of it, ff_hot to ss_cold) and ngspice's BJT convergence test, which asks Vbe to settle within about 30 uV, cut the step until "timestep too small". The pnp is the only device of the ADC with this test, because the MOS and resistor models are OSDI models. The model has no thermal node, so self-heating was not the cause. A 2 pF cap_cmim from the emitter to AVSS (CE) keeps the emitter within 0.07 of the gate at 100 MHz. VCMI and every bias current are unchanged at all three corners, and bias_start's settling went from 0.547 to 0.629 us at ss_cold. adc_pd and adc_dc at ff_hot ran through at the first attempt with CE, as they also did without it in this session, so the stall itself was not reproduced; the repeat at reltol 1e-4 stays in the runner as a recorded fallback.
+
+Share switch took charge from the shared nodes
+----------------------------------------------
+
+The first halving bench on the extracted core (``benches/halving.sp`` in ``signoff/integrator.toml``) read a differential ratio of 0.4979, 0.42 % low, which moves the midscale transition by about four LSB. The share switch's tracking device charged the boost capacitor's bottom plate from C2's node at every turn-on, and that node floats during the share, so C2's side carried a load that C1's dummies do not have. The switch's REF now goes to VCM, as on the storage switches, and the same bench gives 0.49963 (0.073 % low) at tt on the extracted core.
+
+Wake-up error after the larger CS
+---------------------------------
+
+With CS at 15 pF a side the averaged correction relaxes over about 20 conversions, so ``adc_wake`` now fits CS's change per conversion, presets CS to the fixed point in a second run and takes the settled code there. At tt on the extracted core the first autozero after power-down wrote CS near -354 mV, while the averaged autozero settles near -90 mV, and the first code was 967 against a settled 960 (8 LSB apart on the schematic, 958 against 950). The direct write onto CA and CS together and the normal autozero onto CA alone do not reach the same point, because the charge that the switches leave on the small CA is part of the averaged value. The row stands in the pending list; matching the first autozero to the averaged one (for example a first autozero onto CA alone, repeated through the wake-up wait) is the planned fix.
+
+Extracted core too slow for the whole-ADC benches
+-------------------------------------------------
+
+With the integrator's layout key in ``signoff/adc.toml`` the whole-ADC benches simulated the extracted core (about 1000 devices and 2800 wiring capacitors). ``adc_wake`` at tt took about 33 minutes instead of 17, and ``adc_dc`` at tt stopped once with "timestep too small" and had not finished its repeat after 25 minutes. The layout key was taken out of the whole-ADC configuration, so the extracted core is judged by ``ota_pm_drawn`` and the halving bench only, and ``adc_dc`` on the extracted core stays in the pending list. The demo's four codes on the extracted core (101, 376, 641 and 929) differed from the schematic's ideal codes by up to 8 LSB, so its linearity is still open.
+
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench at the crossings of the specification's ranges through ``mk/crossings.toml`` and writes ``build/crossings/summary.txt``. Its one run on 2026-12-24 (on the extracted core, before the share switch's boost moved to VCM) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - ota_loop gain, PM, CMFB PM
+     - noise total, comparator, fraction
+     - adc_pd
+     - sw_boot terminal, gate-body
+   * - ss, 1.08 V, 105 C, wcs
+     - 76.9 dB, 78.6, 62.7 deg
+     - 261.9, 47.1 uV, 0.030
+     - 
+     - 1.154, 1.902 V
+   * - ff, 1.32 V, -40 C, bcs
+     - 85.9 dB, 76.6, 55.5 deg
+     - 
+     - 
+     - 1.368, 2.082 V
+   * - ff, 1.08 V, 105 C, bcs
+     - no operating point in 30 min
+     - 288.2, 64.4 uV, 0.035
+     - 5.128 uA
+     - 1.119, 1.856 V
+   * - tt, AVDD 1.32 V, DVDD 1.08 V
+     - 82.8 dB, 77.7, 60.2 deg
+     - 
+     - 
+     - 1.345, 2.091 V
+   * - tt, AVDD 1.08 V, DVDD 1.32 V
+     - 79.5 dB, 77.8, 59.4 deg
+     - 
+     - 
+     - 1.392, 1.895 V
+   * - ff, 105 C, AVDD 1.32 V, DVDD 1.08 V
+     - stopped after 16.5 min
+     - 290.2, 63.4 uV, 0.034
+     - 5.480 uA
+     - 1.343, 2.035 V
+   * - ff, 105 C, AVDD 1.08 V, DVDD 1.32 V
+     - stopped after 16.5 min
+     - 290.8, 65.8 uV, 0.035
+     - 5.128 uA
+     - 1.362, 1.859 V
+   * - ss, -40 C, bcs
+     - stopped after 11.5 min
+     - 
+     - 
+     - 1.178, 1.905 V
+   * - ff, 105 C, 1.32 V, wcs
+     - stopped after 11.5 min
+     - 268.3, 58.7 uV, 0.031
+     - 5.478 uA
+     - 1.364, 2.077 V
+   * - ss, -40 C, DVDD 1.32 V
+     - 
+     - 
+     - 
+     - 1.474, 1.920 V
+
+bias_start settled within 0.36 to 0.51 us everywhere. The noise row holds at every 105 C crossing. The misses stand in the pending list: the power-down current at the ff 105 C crossings, the loop bench's operating point at five crossings and the switch stress.
+
+Bias generator collapses in three mismatch samples
+--------------------------------------------------
+
+The CI run of 2026-12-24 missed ota_offset_az with 2.76 mV at 3 sigma. Twenty-seven of the 30 samples settled within 0.02 mV, and samples 16, 23 and 25 read about the raw offset after every autozero. A rerun of sample 25 with the bias and OTA nodes saved showed why: the auxiliary tail's node fell from 0.27 V to zero between 2.5 and 3 us, the OTA outputs went to AVSS and the second-stage gates to AVDD, so the bias generator had dropped to its zero-current state and its start-up did not bring it back. The same sample without the pnp emitter's 2 pF capacitor also collapsed, although the changed netlist also changed that sample's mismatch draw. A larger auxiliary pair (tail four times, and the fixed loads retuned) did not change the three samples and was taken back. The cause in the bias cell is not found yet, and the row stands in the pending list.
+
+Noise bench details met on the way
+----------------------------------
+
+- ngspice numbers every noise run's plots on (noise1, noise2, then noise3 and so on), so a spectrum written with ``setplot noise1`` after other sweeps was the first sweep's, which starts at 10 kHz. The spectrum sweep now runs first in its deck and clears the plots after it.
+- The noise decks rebuild the integrator from its netlist, and after the OTA outputs and the feedback side became separate ports the CMFB's sense was left open there, which put the output common mode 0.6 V low. The decks now join FBP and FBM to the outputs, as ``adc_analog`` does.
+- With the comparator filter in place the autozero and reset decks lost their Newton operating points at ff_hot. ``.option itl1=1000`` and starting guesses for the filter's outputs bring them back; a deck whose operating point falls back to a transient one still fails.
+- The estimate rewrites the schematic's switches into each phase's states, so it cannot read an extracted netlist, whose devices are renumbered. The noise bench reads the integrator from its schematic netlist and lists only the schematic cells that it holds.
+
 Run times
 ---------
+
+The clean-clone CI run of commit 041270f on 2026-12-24 took about 62 minutes of wall time on 8 cores, against the 30 minutes aimed at: 55 s of tests, then the two configurations side by side. ``signoff/adc.toml`` spent 3160 s in its rows, most of it in adc_wake (up to three whole-ADC transients a corner) and adc_dc, and ``signoff/integrator.toml`` waited on ota_loop runs of the extracted core that ran into their 30 minute limit. Both ended in SIGNOFF OPEN. The table below is from the earlier whole run on the first transistor circuit and has not been measured again bench by bench.
 
 The time of each bench, from the whole sign-off run of ``signoff run signoff/adc.toml -j 6`` on 2026-12-24 (single-threaded ngspice, so each run's wall time is its CPU time, read from the times of its files):
 

@@ -102,14 +102,74 @@ Findings of the second review
      - With a symmetric OTA the correct CS voltage is zero, which is also its power-down state, so a first autozero that fails to write CS still passes the wake-up row.
      - Serious
      - A wake-up run with a 3 sigma OTA offset, and a settled code taken after CS has settled.
-     - ``adc_wake`` (exists, every corner) shifts the thresholds of the OTA's input pair apart by 3 mV, above the 3 sigma raw offset of 2.64 mV, and converts ten times; the row wakeup_error holds the first code against the tenth. At tt (``signoff sim signoff/adc.toml adc_wake --corner tt``) CS held -29.88 mV in the first conversion and -30.42 mV in the tenth, with steps shrinking by about 0.86 a conversion, so about 0.2 mV of settling was left and the first conversion already held about 97.5 % of the settled correction of about -30.6 mV. The codes were 956 six times and then 957, a first error of 1 LSB.
+     - ``adc_wake`` (exists, every corner) shifts the thresholds of the OTA's input pair apart by 3 mV, above the 3 sigma raw offset, and compares the first code after the release with the code converted from the fixed point of CS (see F8). The first cut met the row with 1 LSB; the redesigned circuit misses it (F8).
    * - S3
      - No run checks or simulates the extracted integrator core, so a routing imbalance between the two charge-sharing nodes goes unseen.
      - Serious
-     - A configuration of kind analog for the drawn core with DRC, LVS, the OTA benches on the extracted netlist and ``adc_dc`` with the extracted core.
-     - Not built yet, with the drawn core.
+     - A configuration of kind analog for the drawn core with DRC, LVS, the OTA benches on the extracted netlist and ``adc_dc`` with the extracted core. C1's and C2's nodes are routed alike, and the share switch's boost tracks VCM so that it takes no charge from the shared nodes.
+     - ``signoff/integrator.toml`` (exists): DRC, LVS, ota_pm_drawn and the halving bench on the extracted core, which gave a differential ratio of 0.49963 at tt (0.073 % low; 0.42 % low before the share switch's boost was moved to VCM). ``adc_dc`` on the extracted core is not run, because it was too slow for CI (pending).
    * - S4
      - A user who ties PD low at power-up gets no reset, so READY and the first autozero are undefined.
      - Serious
      - The pin table requires PD to be held high while the supplies rise and released only after they and CLK are stable. The bias start-up does not depend on a PD edge.
      - ``bias_start`` ramps the supplies with PD low and prints the time to 1 % after the ramp.
+
+Findings on the first circuit
+-----------------------------
+
+The first transistor circuit was read as a designer would at a design review: its netlists, its benches and their logs at every corner, one block deck rerun at ff_hot with the real bias currents, and the noise budget. The plan carries the fixes that change it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test
+   * - F1
+     - The noise row was missed by a factor of two: 615 uV at ff_hot and 105 C against 300 uV, with the OTA's shares (integration 378, output at the strobe 343, autozero residual 262 uV) over the switches' 196 and the comparator's 105 uV.
+     - Fatal
+     - Three recorded attempts (design notes, "Noise row"): CS of 15 pF a side, an RC filter in front of the comparator, 5 pF Miller capacitors with a 225 uA first stage, and 2.65 pF comparator integration capacitors. The estimate is now 293 uV at ff_hot, 275 at tt and 261 at ss_cold.
+     - The noise bench at every corner at 105 C (exists), ota_loop for the margins (exists, with the integrator and bias cells), adc_dc at ss_cold for the slower loop (exists).
+   * - F2
+     - The averaging fraction was 0.19, not the planned 1/8, because the auxiliary gate and the switches add 0.24 pF to CA.
+     - Serious
+     - CS of three 5 pF units a side gives a fraction of 0.032 to 0.036, counted with the auxiliary gate.
+     - The noise bench prints ``averaging_fraction``, held at 1/16 or less by the row averaging_fraction of ``signoff/adc.toml`` (exists).
+   * - F3
+     - The estimate weighted 10 to 600 kHz flat by 100 and dropped everything below 10 kHz.
+     - Serious
+     - The OTA's charge density is weighted by the kernel of ten integrations and the averaging autozero's high-pass, and integrated from 100 Hz.
+     - ``tests/test_noisesum.py`` checks the kernel at DC, its first null at 600 kHz, its average, the high-pass at DC and at its corner, a swapped sign and garbled input (exists).
+   * - F4
+     - The switch bench compared only drain, gate and source, and S_AS kept CS's switch on in power-down while CS and the auxiliary gate were parked.
+     - Serious
+     - S_AS is now off while EN_PARK is high. The switch bench reports every terminal pair of every device, body included, against the kit's ratings.
+     - ``make sw_boot`` at tt, ss_cold, ff_hot and the supply crossings, with ``tools/device_stress.py`` and its tests (exists). The gate-to-body stress of 1.99 V at ff_hot, above the kit's 1.65 V oxide rating, is a listed miss. adc_pd prints the largest gate-source voltage of any bootstrapped switch's main device in power-down (``switch_vgs_max_v``, tested in ``tests/test_adcmeas.py``): 0.000 V at ff_hot.
+   * - F5
+     - The loop bench biased the OTA from ideal 10 uA sources and retyped the integrator's load.
+     - Serious
+     - The integrator brings the OTA outputs and its feedback side out on separate ports, which ``netlist/adc_analog.spice`` joins. ota_loop and ota_offset hold the integrator, bias, filter and comparator cells, and break both loops at the ports.
+     - ota_loop at every corner on the schematic and through ota_pm_drawn on the extracted core (exists). ota_offset over 30 samples (exists).
+   * - F6
+     - A comparator filter cannot settle within the half clock before the strobe.
+     - Serious
+     - The filter settles from the start of each integration (117 ns to the strobe) with a time constant of about 10.5 ns at tt and 4.4 pF a side, whose own kT/C is counted in the strobe share.
+     - The noise bench's strobe deck includes the filter (exists). adc_dc at ss_cold with the pair of inputs around the bit-2 threshold (exists); the settled-fraction transient of R11 is a make target outside CI.
+   * - F7
+     - Moving the zero resistor toward 1/gm2 takes away the margin that the zero gives.
+     - Serious
+     - Rz is 1.6 kohm against 1/gm2 of about 0.9 kohm with 5 pF, so the zero stays above the integrate crossover (17.7 MHz at tt), and the filter takes the resistor's noise.
+     - ota_loop at every corner (exists).
+   * - F8
+     - With a small averaging fraction the wake-up bench cannot reach the settled code in ten conversions.
+     - Serious
+     - adc_wake fits CS's change per conversion to a geometric relaxation, runs from the fixed point (at most twice, correcting the point) and takes the settled code there.
+     - adc_wake (exists). At tt on the extracted core it found the fixed point at -90.4 mV and the settled code 960 against a first code of 967, an error of 7 LSB against 2 LSB, so wakeup_error stands in the pending list. The first autozero after power-down writes CS near -354 mV, far from the averaged fixed point; no fix is built yet.
+   * - F9
+     - The VCMI reference's pnp stopped whole-ADC runs with "timestep too small".
+     - Minor
+     - A 2 pF capacitor on the pnp's emitter keeps it from following the mirror gate, which had tripped ngspice's BJT convergence test.
+     - The whole-ADC benches at ff_hot; the stall was not reproduced in this session with or without the fix, so the runner's repeat at reltol 1e-4 stays as a recorded fallback.

@@ -12,10 +12,13 @@ xphase CLK EN_RST_H EN_SHR_L EN_SMP EN_AZ EN_AZ_H EN_AZ4 EN_INT EN_FIX EN_CMP_L 
 
 * integrator core
 xint VINP VINM VREFP VREFM VCM VCMI S_SMP S_RV S_CM S_SH S_IS S_IX S_SZ S_OV S_OO S_AZ S_AS S_AC PARK
-+ IBP_OTA IBN_OTA IBP_CMFB OUTP OUTM AVDD AVSS integrator
++ IBP_OTA IBN_OTA IBP_CMFB OUTP OUTM OUTP OUTM AVDD AVSS integrator
+
+* comparator input filter, which takes the OTA's wideband output noise off the strobe
+xfilt OUTP OUTM FILTP FILTM AVSS cmpfilter
 
 * comparator, inputs crossed because the integrator inverts
-xcmp OUTM OUTP CMP DEC DECB AVDD AVSS DVDD DVSS comparator
+xcmp FILTM FILTP CMP DEC DECB AVDD AVSS DVDD DVSS comparator
 
 * estimated wiring between the blocks
 xw_smp S_SMP DVSS cparasitic c=60f

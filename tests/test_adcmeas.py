@@ -108,3 +108,172 @@ def test_missing_or_garbled_waveform_file_fails(tmp_path):
     short.write_text("0 1 0 2\n1e-9 1 1e-9 2\n")
     with pytest.raises(adcmeas.MeasurementError):
         adcmeas.read_columns(short, ["a", "b", "c"])
+
+
+def geometric(start, fixed, fraction, count):
+    values = [start]
+    for _ in range(count - 1):
+        values.append(values[-1] - fraction * (values[-1] - fixed))
+    return values
+
+
+def test_relaxation_from_above_gives_its_fixed_point_and_fraction():
+    fixed, fraction = adcmeas.relaxation_fixed_point(geometric(30e-3, 12e-3, 0.035, 6))
+    assert fixed == pytest.approx(12e-3, rel=1e-9)
+    assert fraction == pytest.approx(0.035, rel=1e-9)
+
+
+def test_relaxation_from_below_toward_a_negative_fixed_point():
+    fixed, fraction = adcmeas.relaxation_fixed_point(geometric(-30e-3, -4e-3, 0.19, 5))
+    assert fixed == pytest.approx(-4e-3, rel=1e-9)
+    assert fraction == pytest.approx(0.19, rel=1e-9)
+
+
+def test_relaxation_far_from_its_fixed_point_is_not_read_as_the_last_value():
+    values = geometric(0.0, 20e-3, 0.035, 5)
+    fixed, _ = adcmeas.relaxation_fixed_point(values)
+    assert fixed == pytest.approx(20e-3, rel=1e-6)
+    assert values[-1] < 3e-3
+
+
+def test_relaxation_with_small_noise_stays_close():
+    noise = np.random.default_rng(7).normal(0.0, 2e-7, 8)
+    values = np.array(geometric(10e-3, 2e-3, 0.05, 8)) + noise
+    fixed, fraction = adcmeas.relaxation_fixed_point(values, max_residual=0.2)
+    assert fixed == pytest.approx(2e-3, abs=0.1e-3)
+    assert fraction == pytest.approx(0.05, rel=0.1)
+
+
+def test_relaxation_needs_four_values():
+    with pytest.raises(adcmeas.MeasurementError):
+        adcmeas.relaxation_fixed_point(geometric(30e-3, 12e-3, 0.035, 3))
+    with pytest.raises(adcmeas.MeasurementError):
+        adcmeas.relaxation_fixed_point([])
+
+
+def test_diverging_drifting_or_ringing_sequences_fail():
+    with pytest.raises(adcmeas.MeasurementError):
+        adcmeas.relaxation_fixed_point(geometric(13e-3, 12e-3, -0.1, 6))
+    with pytest.raises(adcmeas.MeasurementError):
+        adcmeas.relaxation_fixed_point([1e-3 * n for n in range(6)])
+    with pytest.raises(adcmeas.MeasurementError):
+        adcmeas.relaxation_fixed_point(geometric(13e-3, 12e-3, 2.2, 6))
+
+
+def test_flat_garbled_or_ragged_sequences_fail():
+    with pytest.raises(adcmeas.MeasurementError):
+        adcmeas.relaxation_fixed_point([5e-3] * 6)
+    with pytest.raises(adcmeas.MeasurementError):
+        adcmeas.relaxation_fixed_point([5e-3, 4e-3, float("nan"), 3e-3, 2.5e-3])
+    with pytest.raises(adcmeas.MeasurementError):
+        adcmeas.relaxation_fixed_point([10e-3, 9e-3, 9.5e-3, 7e-3, 8e-3, 6e-3])
+
+
+def integration_record(step, time_constants, jump_share=0.5):
+    """An integration of 75 ns from 10 ns that settles exponentially, then a hold to 200 ns."""
+    time = np.linspace(0.0, 200e-9, 20001)
+    start, end, tau = 10e-9, 85e-9, 75e-9 / time_constants
+    running = np.clip(time, start, end) - start
+    output = np.where(time < start, 0.0, step * (1 - np.exp(-running / tau)))
+    error = jump_share * step * np.exp(-running / tau)
+    # the summing node returns to its settled level in the hold, and the output keeps what it had
+    summing = np.where((time >= start) & (time <= end), error, 0.0)
+    return time, output, summing, start, end, 190e-9
+
+
+def test_settled_fraction_of_a_known_exponential():
+    time, output, summing, start, end, final = integration_record(0.26, 7.0)
+    step, fraction = adcmeas.settled_fraction(time, output, summing, start, end, final)
+    assert step == pytest.approx(0.26 * (1 - np.exp(-7.0)), rel=1e-6)
+    assert 1 - fraction == pytest.approx(0.5 * 0.26 * np.exp(-7.0) / step, rel=1e-3)
+
+
+def test_settled_fraction_is_the_same_for_a_step_of_either_sign():
+    up = adcmeas.settled_fraction(*integration_record(0.26, 5.0))[1]
+    down = adcmeas.settled_fraction(*integration_record(-0.26, 5.0))[1]
+    assert up == pytest.approx(down, rel=1e-9)
+    assert 1 - up == pytest.approx(0.5 * np.exp(-5.0) / (1 - np.exp(-5.0)), rel=1e-3)
+
+
+def test_slower_settling_leaves_a_smaller_fraction():
+    fast = adcmeas.settled_fraction(*integration_record(2e-3, 7.0))[1]
+    slow = adcmeas.settled_fraction(*integration_record(0.26, 3.5))[1]
+    assert slow < fast < 1.0
+
+
+def test_settled_fraction_refuses_a_summing_node_against_the_step():
+    time, output, summing, start, end, final = integration_record(0.26, 7.0)
+    with pytest.raises(adcmeas.MeasurementError):
+        adcmeas.settled_fraction(time, output, -summing, start, end, final)
+
+
+def test_settled_fraction_refuses_a_window_outside_the_record_or_no_step():
+    time, output, summing, start, end, final = integration_record(0.26, 7.0)
+    with pytest.raises(adcmeas.MeasurementError):
+        adcmeas.settled_fraction(time, output, summing, start, end, 250e-9)
+    with pytest.raises(adcmeas.MeasurementError):
+        adcmeas.settled_fraction(time, output, summing, end, start, final)
+    with pytest.raises(adcmeas.MeasurementError):
+        adcmeas.settled_fraction(time, np.zeros_like(time), summing, start, end, final)
+
+
+def test_bisection_finds_a_known_threshold_within_its_last_step():
+    below, above, trials = adcmeas.bisect_transition(lambda v: v >= 0.2603, 0.258, 0.262, 5)
+    assert below < 0.2603 <= above
+    assert above - below == pytest.approx(0.004 / 32)
+    assert len(trials) == 5
+
+
+def test_bisection_near_either_end_confirms_that_end():
+    below, above, trials = adcmeas.bisect_transition(lambda v: v >= 0.2581, 0.258, 0.262, 5)
+    assert below == 0.258 and trials[0.258] is False and len(trials) == 6
+    below, above, trials = adcmeas.bisect_transition(lambda v: v >= 0.26195, 0.258, 0.262, 5)
+    assert above == 0.262 and trials[0.262] is True and len(trials) == 6
+
+
+def test_bisection_fails_for_a_transition_outside_the_range():
+    with pytest.raises(adcmeas.MeasurementError):
+        adcmeas.bisect_transition(lambda v: v >= 0.27, 0.258, 0.262, 5)
+    with pytest.raises(adcmeas.MeasurementError):
+        adcmeas.bisect_transition(lambda v: v >= 0.25, 0.258, 0.262, 5)
+    with pytest.raises(adcmeas.MeasurementError):
+        adcmeas.bisect_transition(lambda v: v < 0.26, 0.258, 0.262, 5)
+
+
+def test_bisection_refuses_no_steps_or_an_empty_range():
+    with pytest.raises(adcmeas.MeasurementError):
+        adcmeas.bisect_transition(lambda v: True, 0.258, 0.262, 0)
+    with pytest.raises(adcmeas.MeasurementError):
+        adcmeas.bisect_transition(lambda v: True, 0.262, 0.258, 5)
+
+
+def switch_columns():
+    time = np.linspace(0.0, 4e-6, 41)
+    return {"time": time,
+            "g1": np.where(time > 2e-6, 0.9, 0.1), "a1": np.full_like(time, 0.3), "b1": np.full_like(time, 0.5),
+            "g2": np.full_like(time, 0.4), "a2": np.full_like(time, 0.1), "b2": np.full_like(time, 0.2)}
+
+
+def test_gate_source_takes_the_lower_side_and_the_window():
+    switches = {"s1": ("g1", "a1", "b1"), "s2": ("g2", "a2", "b2")}
+    vgs, name = adcmeas.largest_gate_source(switch_columns(), switches, 0.0, 1.5e-6)
+    assert name == "s2" and vgs == pytest.approx(0.3)
+    vgs, name = adcmeas.largest_gate_source(switch_columns(), switches, 0.0, 4e-6)
+    assert name == "s1" and vgs == pytest.approx(0.6)
+
+
+def test_gate_source_picks_the_worst_in_either_order():
+    columns = switch_columns()
+    for switches in ({"a": ("g2", "a2", "0"), "b": ("g1", "b1", "a1")},
+                     {"a": ("g1", "b1", "a1"), "b": ("g2", "a2", "0")}):
+        vgs, _ = adcmeas.largest_gate_source(columns, switches, 3e-6, 4e-6)
+        assert vgs == pytest.approx(0.6)
+
+
+def test_gate_source_refuses_a_missing_column_or_window():
+    with pytest.raises(adcmeas.MeasurementError):
+        adcmeas.largest_gate_source(switch_columns(), {"s": ("gx", "a1", "b1")}, 0.0, 4e-6)
+    with pytest.raises(adcmeas.MeasurementError):
+        adcmeas.largest_gate_source(switch_columns(), {"s": ("g1", "a1", "b1")}, 5e-6, 6e-6)
+    with pytest.raises(adcmeas.MeasurementError):
+        adcmeas.largest_gate_source(switch_columns(), {}, 0.0, 4e-6)

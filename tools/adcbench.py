@@ -70,11 +70,13 @@ def released_sources(levels):
     ])
 
 
-def run(name, sources, stop_ns, probes, alters=()):
+def run(name, sources, stop_ns, probes, alters=(), marks_ns=(), watch=(), on_mark=None, options=DECK_OPTIONS):
     """Write the deck into SIGNOFF_DIR, run ngspice and return the probed columns.
 
     alters are ngspice alter commands applied before the transient, such as a threshold
-    shift of one device; one that matches no device fails the run.
+    shift of one device; one that matches no device fails the run. At each time of marks_ns
+    the transient pauses and on_mark(time_ns, values) gets the latest values of the watch
+    probes while ngspice runs on. options replaces the deck's .option line.
     """
     folder = Path(os.environ["SIGNOFF_DIR"])
 
@@ -86,10 +88,12 @@ def run(name, sources, stop_ns, probes, alters=()):
         raise SimulationError(f"{logic} is missing; build it with make rtl")
     shutil.copyfile(logic, folder / "sar_logic.vvp")
     vectors = " ".join(probe(p) for p in probes)
-    text = _simulate(folder, name, sources, stop_ns, vectors, tcq, DECK_OPTIONS, alters)
+    pause = _pause_lines(marks_ns, watch)
+    reader = _mark_reader(watch, on_mark) if marks_ns else None
+    text = _simulate(folder, name, sources, stop_ns, vectors, tcq, options, alters, pause, reader)
     if "Timestep too small" in text:
         print(f"{name}: timestep too small, repeating the run with {RETRY_OPTIONS}", file=sys.stderr)
-        text = _simulate(folder, name, sources, stop_ns, vectors, tcq, RETRY_OPTIONS, alters)
+        text = _simulate(folder, name, sources, stop_ns, vectors, tcq, RETRY_OPTIONS, alters, pause, reader)
     if "Unable to open input file" in text or "co-simulator input counts" in text:
         raise SimulationError(f"the sequencer did not load in d_cosim, see {folder}/{name}.log")
     if "No matching instance" in text or "no such device or model" in text:
@@ -99,7 +103,43 @@ def run(name, sources, stop_ns, probes, alters=()):
     return adcmeas.read_columns(folder / f"{name}.txt", probes)
 
 
-def _simulate(folder, name, sources, stop_ns, vectors, tcq, options, alters):
+MARK = "adcbench_mark"
+
+
+def _pause_lines(marks_ns, watch):
+    """Control lines that stop the transient at each mark, echo the watched values and resume."""
+    if not marks_ns:
+        return "run\n"
+    if not watch:
+        raise ValueError("marks need probes to watch")
+    lines = [f"stop when time = {mark:.3f}n" for mark in sorted(marks_ns)] + ["run"]
+    for _ in marks_ns:
+        lines.append("let mark_last = length(time) - 1")
+        lines.append("let mark_time = time[mark_last]")
+        for index, name in enumerate(watch):
+            lines.append(f"let mark_{index} = {probe(name)}[mark_last]")
+        values = " ".join(f"$&mark_{index}" for index in range(len(watch)))
+        lines += [f'echo "{MARK} $&mark_time {values}"', "resume"]
+    return "\n".join(lines) + "\n"
+
+
+def _mark_reader(watch, on_mark):
+    """A function that hands each mark line of the log to on_mark."""
+    def read(line):
+        words = line.split()
+        if on_mark is None or not words or words[0] != MARK:
+            return
+        if len(words) != len(watch) + 2:
+            raise SimulationError(f"garbled mark line: {line.strip()}")
+        try:
+            numbers = [float(word) for word in words[1:]]
+        except ValueError:
+            raise SimulationError(f"garbled mark line: {line.strip()}") from None
+        on_mark(numbers[0] * 1e9, dict(zip(watch, numbers[1:])))
+    return read
+
+
+def _simulate(folder, name, sources, stop_ns, vectors, tcq, options, alters, pause="run\n", reader=None):
     """Write and run one deck, returning its log."""
     alter_lines = "".join(f"{line}\n" for line in alters)
     deck = f"""* whole ADC, {name}
@@ -114,19 +154,36 @@ def _simulate(folder, name, sources, stop_ns, vectors, tcq, options, alters):
 .control
 set num_threads=1
 set xtrtol=7
-{alter_lines}run
-wrdata {folder}/{name}.txt {vectors}
+{alter_lines}{pause}wrdata {folder}/{name}.txt {vectors}
 .endc
 .end
 """
     (folder / f"{name}.sp").write_text(deck)
     print(f"{name}: simulating to {stop_ns / 1000:.1f} us", file=sys.stderr)
     with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        if reader:
+            returncode = _follow(folder, name, log, reader)
+        else:
+            returncode = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
     text = (folder / f"{name}.log").read_text(errors="replace")
-    if result.returncode != 0:
-        text += f"\nngspice exited with {result.returncode}\n"
+    if returncode != 0:
+        text += f"\nngspice exited with {returncode}\n"
     return text
+
+
+def _follow(folder, name, log, reader):
+    """Run ngspice, copying its output into the log line by line and reading each line as it comes."""
+    process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT, text=True, errors="replace")
+    try:
+        for line in process.stdout:
+            log.write(line)
+            log.flush()
+            reader(line)
+    finally:
+        process.stdout.close()
+        returncode = process.wait()
+    return returncode
 
 
 def codes(columns, dvdd):

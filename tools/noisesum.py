@@ -3,9 +3,17 @@
 import math
 import re
 
+import numpy as np
+
 BITS = 10
 INTEGRATIONS = BITS
 BOLTZMANN = 1.380649e-23
+CLOCK_HZ = 12e6
+BIT_PERIOD = 2.0 / CLOCK_HZ
+SAMPLE_PERIOD = 24.0 / CLOCK_HZ
+F_START = 100.0
+
+trapezoid = getattr(np, "trapezoid", None) or np.trapz
 
 MARKER = re.compile(r"^noise_run (\S+) (\S+)\s*$")
 TOTAL = re.compile(r"^(onoise_total\S*(?: [^=]*?)?)\s+=\s+(\S+)\s*$")
@@ -15,7 +23,7 @@ AMPLIFIER_BLOCKS = ("xota", "xcmfb", "xbias", "xcmp")
 # single events, as variances in V^2 at the input, except the CA and CS
 # events on the auxiliary gate and the two ratios
 EVENTS = ("sample_c2", "sample_c1", "reset", "share", "release", "integration_switch",
-          "ota_low", "ota_high", "strobe", "autozero_ca", "share_cs", "hold_cs",
+          "ota", "strobe", "autozero_ca", "share_cs", "hold_cs",
           "aux_ratio", "alpha", "comparator")
 SHARES = ("sampling", "resets", "release", "integration", "ota", "strobe", "autozero", "comparator")
 
@@ -67,14 +75,104 @@ def share_variance(per_share, bits=BITS):
     return per_share * sum(1.0 + halving_tail(bits - k) for k in range(2, bits + 1))
 
 
-def integration_variance(low_band, high_band, integrations=INTEGRATIONS):
-    """Charge left on CINT by the OTA at the end of each integration.
+def integration_kernel(frequency, integrations=INTEGRATIONS, period=BIT_PERIOD):
+    """Power gain of a sum of equal samples taken one bit period apart.
 
-    Above the split frequency the integrations see independent noise, so the
-    variance counts once each. Below it the noise hardly changes within a
-    conversion, so the amplitude adds.
+    Its value is integrations^2 at DC, its first null lies at
+    1/(integrations * period), and its average over 1/period is integrations.
     """
-    return integrations * high_band + integrations ** 2 * low_band
+    f = np.asarray(frequency, dtype=float)
+    x = np.pi * f * period
+    small = np.abs(np.sin(x)) < 1e-9
+    safe = np.where(small, 1.0, np.sin(x))
+    kernel = (np.sin(integrations * x) / safe) ** 2
+    return np.where(small, float(integrations) ** 2, kernel)
+
+
+def autozero_highpass(frequency, alpha, period=SAMPLE_PERIOD):
+    """Power gain of the error left by the averaging autozero.
+
+    The correction follows y[n] = (1 - alpha) y[n-1] + alpha x[n], so the
+    error x - y sees 1 - alpha / (1 - (1 - alpha) z^-1), zero at DC. Above
+    half the sample rate the gain is taken as 1, because the images of the
+    sampled noise belong to the stored residual, which its own share counts.
+    """
+    if not 0.0 < alpha <= 1.0:
+        raise ValueError(f"averaging fraction {alpha} is outside (0, 1]")
+    f = np.asarray(frequency, dtype=float)
+    z_inverse = np.exp(-2j * np.pi * f * period)
+    gain = np.abs(1.0 - alpha / (1.0 - (1.0 - alpha) * z_inverse)) ** 2
+    return np.where(f <= 0.5 / period, gain, 1.0)
+
+
+def integration_variance(frequency, density, alpha, integrations=INTEGRATIONS,
+                         period=BIT_PERIOD, start=F_START, points=200000):
+    """OTA charge noise summed over the integrations of one conversion.
+
+    density is the one-sided power density of the charge that one
+    integration leaves, on the frequency grid of a .noise sweep. It is
+    interpolated in log-log onto a fine grid, weighted by the kernel and
+    the autozero's high-pass, and integrated from start. Above 20 / period
+    the kernel is replaced by its average, integrations.
+    """
+    f = np.asarray(frequency, dtype=float)
+    s = np.asarray(density, dtype=float)
+    if f.ndim != 1 or f.shape != s.shape or len(f) < 2:
+        raise NoiseOutputError("noise density and frequency differ in length or are too short")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(s))) or np.any(s < 0.0) or np.any(np.diff(f) <= 0.0):
+        raise NoiseOutputError("noise density is negative, not finite or not on a rising grid")
+    if f[0] > start * 1.0001:
+        raise NoiseOutputError(f"noise density starts at {f[0]:g} Hz, above {start:g} Hz")
+    floor = max(s.max() * 1e-30, 1e-300)
+
+    def interpolate(grid):
+        return np.exp(np.interp(np.log(grid), np.log(f), np.log(np.maximum(s, floor))))
+
+    corner = min(20.0 / period, f[-1])
+    fine = np.geomspace(start, corner, points)
+    weighted = interpolate(fine) * integration_kernel(fine, integrations, period) * autozero_highpass(fine, alpha)
+    total = trapezoid(weighted, fine)
+    if f[-1] > corner:
+        upper = f[f > corner]
+        coarse = np.concatenate(([corner], upper))
+        total += integrations * trapezoid(interpolate(coarse) * autozero_highpass(coarse, alpha), coarse)
+    return float(total)
+
+
+def read_spectrum(text, select):
+    """Frequency and summed density of the selected sources, from an ngspice ascii raw file of noise1."""
+    lines = text.splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + k].split()[1] for k in range(count)]
+        values = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise NoiseOutputError("noise spectrum file has no readable header") from None
+    numbers = " ".join(lines[values:]).split()
+    if len(numbers) != points * (count + 1):
+        raise NoiseOutputError(f"noise spectrum file holds {len(numbers)} numbers, not {points * (count + 1)}")
+    try:
+        table = np.array([float(x) for x in numbers]).reshape(points, count + 1)[:, 1:]
+    except ValueError:
+        raise NoiseOutputError("noise spectrum file holds a value that is not a number") from None
+    if names[0] != "frequency":
+        raise NoiseOutputError("noise spectrum file does not start with frequency")
+    # keep one vector a device, its own, which is the sum of its sources
+    listed = set(names[1:])
+    children = {name for name in listed for other in listed if name.startswith(other + "_")}
+    leaves = [k for k, name in enumerate(names) if k > 0 and name not in children and not name.endswith("noise_spectrum")]
+    if "onoise_spectrum" in names:
+        total = table[:, names.index("onoise_spectrum")] ** 2
+        summed = (table[:, leaves] ** 2).sum(axis=1)
+        if np.any(np.abs(summed - total) > 0.02 * total + 1e-300):
+            raise NoiseOutputError("noise spectrum sources do not sum to onoise_spectrum")
+    chosen = [k for k in leaves if select(names[k])]
+    if not chosen:
+        raise NoiseOutputError("noise spectrum file lists none of the selected sources")
+    density = (table[:, chosen] ** 2).sum(axis=1)
+    return table[:, 0], density
 
 
 def stored_variance(sampled, alpha, increments=0.0):
@@ -114,7 +212,7 @@ def shares(events):
         "resets": reset_variance(events["reset"]) + share_variance(events["share"]),
         "release": events["release"],
         "integration": INTEGRATIONS * events["integration_switch"],
-        "ota": integration_variance(events["ota_low"], events["ota_high"]),
+        "ota": events["ota"],
         "strobe": events["strobe"],
         "autozero": autozero_variance(stored, events["aux_ratio"]),
         "comparator": events["comparator"],
@@ -128,7 +226,12 @@ def total(share_values):
 
 def device_path(name):
     """Instance path of a noise source, such as xota.xminp for onoise_total_n.xota.xminp.nsg13_lv_pmos_idid."""
-    source = name[len("onoise_total_"):]
+    for prefix in ("onoise_total_", "onoise_"):
+        if name.startswith(prefix):
+            source = name[len(prefix):]
+            break
+    else:
+        source = name
     parts = source.split(".")
     if len(parts) < 3:
         return source

@@ -20,32 +20,31 @@ boxwood-sar is a 10-bit, 500 kS/s successive-approximation ADC for an industrial
 
 ## Results
 
-Every figure below comes from the schematic (transistor level with estimated wire loads) and names the run that made it. Rows that are not met, and parts that are not built yet, are listed in `signoff/pending`, which CI prints.
+The figures below come from the clean-clone CI run of commit 2ba8ad4 on 2026-12-24 (`signoff run signoff/adc.toml` and `signoff run signoff/integrator.toml`, both ending in SIGNOFF FAIL because of rows that the pending list did not cover then), except where a row names a single-bench `signoff sim` run. The whole-ADC benches simulate the integrator's schematic, which carries no wire-load estimates now that the core is drawn; the drawn core is judged on its extracted netlist in `signoff/integrator.toml`. Each CI run prints every figure again, and `build/signoff/*/spec/table.md` keeps them. Rows that are not met and parts that are not built yet are listed in `signoff/pending`. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, ss devices, wcs passives) and ff_hot (1.32 V, 105 C, ff devices, bcs passives).
 
-The table gives the worst corner of each row from one whole run of `signoff run signoff/adc.toml -j 6` on commit bd5ddab (2026-12-24, SIGNOFF OPEN with 12 of 22 rows met); the clean-clone runs of `.ci/run` on the later commits a99f013 and after gave the same figures. Each figure is from the schematic (transistor level with estimated wire loads), and the bench and corner that made it are named beside it. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, ss devices, wcs passives) and ff_hot (1.32 V, 105 C, ff devices, bcs passives).
-
-| Row | Specification | Result | Bench, corner |
+| Row | Specification | Result | Source, configuration, bench and corner |
 |---|---|---|---|
-| Linearity at typical | at most 1.5 LSB | 0.667 LSB | adc_dc, tt |
-| Linearity at every corner | at most 3 LSB | 0.81 LSB | adc_dc, ff_hot |
-| Raw gain error | reported | 0.35 % (tt), 0.56 % (ff_hot) | adc_dc |
-| Raw offset | reported | 0 LSB | adc_dc, every corner |
-| First code after wake-up against settled, with a 3 mV OTA offset | at most 2 LSB | 1 LSB (0 at ss_cold) | adc_wake, tt and ff_hot |
-| Wake-up to the first valid code | at most 5 us | 4.26 us | adc_wake, every corner |
-| Analog power at 500 kS/s | at most 700 uW | 445 uW | adc_wake, tt |
-| Analog current in power-down | at most 5 uA | 3.26 uA | adc_pd, ff_hot |
-| OTA DC gain, loaded | at least 66 dB | 77.1 dB | ota_loop, ff_hot |
-| Differential phase margin | at least 55 deg | 63.2 deg | ota_loop, ff_hot |
-| CMFB phase margin | at least 55 deg | 60.5 deg | ota_loop, ff_hot |
-| OTA offset after autozero, 3 sigma of 30 | within 0.5 mV | -0.093 to +0.081 mV | ota_offset, tt, 30 samples |
-| OTA offset before autozero, 3 sigma of 30 | reported | 2.64 mV | ota_offset, tt, 30 samples |
-| Noise, kT/C and comparator, at 105 C | at most 300 uV | **615 uV, not met** | noise, ff_hot |
-| Comparator noise at 105 C | at most 200 uV | 104.7 uV | noise, ff_hot |
-| Bias start-up to 1 % | at most 1.5 us | 0.55 us | bias_start, ss_cold |
-| Whole-ADC offset after autozero, 3 sigma of 10 (stretch) | within 12 LSB | -5.1 to +5.7 LSB | adc_offset, tt, 10 samples |
+| Linearity at typical | at most 1.5 LSB | 0.667 LSB | schematic, adc, adc_dc, tt |
+| Linearity at every corner | at most 3 LSB | 0.667 LSB | schematic, adc, adc_dc, worst at tt |
+| Raw gain error | reported | -0.61 to +0.13 % | schematic, adc, adc_dc |
+| Noise, kT/C and comparator, at 105 C | at most 300 uV | 262 to 293 uV | schematic, adc, noise, worst at ff_hot |
+| Comparator noise at 105 C | at most 200 uV | 64.5 uV | schematic, adc, noise, ff_hot |
+| Averaging fraction of the autozero (project row) | at most 1/16 | 0.030 to 0.034 | schematic, adc, noise |
+| OTA DC gain, loaded | at least 66 dB | 81.2 dB (tt), 79.3 dB (ff_hot); ss_cold not measured | schematic, single runs of adc, ota_loop |
+| Differential phase margin | at least 55 deg | 78.8 deg (tt), 77.4 deg (ff_hot); ss_cold not measured | schematic, single runs of adc, ota_loop |
+| CMFB phase margin | at least 55 deg | 70.5 deg (tt), 69.2 deg (ff_hot); ss_cold not measured | schematic, single runs of adc, ota_loop |
+| Differential phase margin of the drawn core | at least 55 deg | 80.5 deg (tt), 82.6 deg (ff_hot) in integrate; ss_cold timed out | extracted core, integrator, ota_loop |
+| Halving ratio of C1 and C2 (project row, stretch) | 0.1 % target | 0.073 % (tt), 0.104 % and 0.115 % at the other corners | extracted core, integrator, halving |
+| Analog power at 500 kS/s | at most 700 uW | 652.8 uW | schematic, adc, adc_wake, tt |
+| Analog current in power-down | at most 5 uA | **5.46 uA, not met** | schematic, adc, adc_pd, ff_hot |
+| First code after wake-up against the settled code | at most 2 LSB | **7 LSB, not met** | extracted core, single run of adc, adc_wake, tt; the CI run gave no figure at ss_cold |
+| Wake-up to the first valid code | at most 5 us | 4.26 us | extracted core, single run of adc, adc_wake, tt |
+| OTA offset after autozero, 3 sigma of 30 | within 0.5 mV | **2.76 mV, not met** (27 samples within 0.02 mV, 3 with the bias collapsed) | schematic, adc, ota_offset, tt |
+| Whole-ADC offset after autozero (stretch) | within 12 LSB | **-553 to +476 LSB, not met** | schematic, adc, adc_offset, tt, 10 samples |
+| Bias start-up to 1 % | at most 1.5 us | 0.63 us | schematic, adc, bias_start, ss_cold |
 | Model SNDR, model agreement, logic bench, flow | see the specification | not built yet | |
 
-The noise figures are estimates from .noise, because ngspice has no periodic noise analysis. The noise row is missed at every corner (502 to 615 uV). The OTA's own noise at each integration, its output noise at each strobe and the autozero residual dominate, because its Miller capacitor is 1.09 pF where the noise budget assumed 5 pF.
+The noise figures are estimates from .noise, because ngspice has no periodic noise analysis. The design notes record the three attempts that took the noise estimate from 615 to 293 uV at ff_hot, and what they cost.
 
 ## Pins
 
@@ -66,21 +65,23 @@ PD is the only reset. Hold PD high while the supplies rise, and release it only 
 
 ## Getting started
 
-The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45 with XSPICE and Icarus co-simulation, xschem, Icarus Verilog, GNU make and Python 3. The IHP SG13G2 kit must be under `$PDK_ROOT`. Only a run of `signoff` that ends in `SIGNOFF PASS` is signed off.
+The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45 with XSPICE and Icarus co-simulation, xschem, Magic, KLayout's Python module (named by `$PYTHON_EXE`), Icarus Verilog, GNU make and Python 3. The IHP SG13G2 kit must be under `$PDK_ROOT`. Only a run of `signoff` that ends in `SIGNOFF PASS` is signed off.
 
-Convert the ten DC inputs of the linearity bench at the typical corner and print their codes (695 CPU seconds for `adc_dc` at tt in the whole run named above):
+Convert four DC inputs at the typical corner and print each code as the simulation reaches it (two cores, about 4 minutes):
 
 ```
 make demo
 ```
 
-Run the tests and the whole sign-off, as CI does (`.ci/run` calls this command):
+The demo exits non-zero only if a simulation fails, and it is not a sign-off.
+
+Run the tests, the project's layout rule script and the sign-off of both configurations, as CI does (`.ci/run` calls this command):
 
 ```
 make check
 ```
 
-Both commands first install numpy, scipy, matplotlib and pytest into `.venv`. The whole of `.ci/run` took about 14 minutes on 8 cores on a clean clone of this project on 2026-12-24.
+Both commands first install numpy, scipy, matplotlib and pytest into `.venv` and draw the integrator core into `build/gds/`. Runs outside CI: `make crossings` (each block's shortest bench at the crossings of the specification's ranges), `make r3`, `make r10` and `make r11` (the design review's runs), and `make sw_boot`.
 
 ## Repository
 
@@ -91,6 +92,7 @@ Both commands first install numpy, scipy, matplotlib and pytest into `.venv`. Th
 | `rtl/` | the SAR sequencer in SystemVerilog |
 | `benches/` | ngspice decks and the whole-ADC bench scripts |
 | `tools/` | netlisting and the measurement code of the benches |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurement code and of the switch bench; `tests/faults/` holds the planted fault that the sign-off applies to a copy |
+| `signoff/` | the sign-off configurations of the whole ADC and of the drawn integrator core, the locked limits and the pending list |
+| `layout/` | the Magic script that draws the integrator core |
+| `tests/` | tests of the measurement code, the layout rule script and the switch bench; `tests/faults/` holds the planted faults that the sign-off applies to a copy |
 | `doc/` | design review, design notes and datasheet |

@@ -1,0 +1,36 @@
+# Integrator core layout
+
+The integrator core is drawn by one Magic script, `layout/integrator.tcl`. Every device comes from the kit's own Magic generators (the `sg13g2::` procedures), and the script places each one and draws each wire itself. No router is used.
+
+## Floorplan
+
+The 5 x 4 array of 57.7 um cap_cmim units sits on the left. C1, C2, CINTP (upper middle row) and CINTM, C4, C3 (lower middle row) are point-symmetric about the array centre, so each pair shares one centroid. The ring holds the six storage units (cs1_p to cs3_m, also point-symmetric) and eight dummies with both plates on AVSS. Every unit is drawn the same way up, with its bottom plate tab and its top plate via below it in a channel of Metal5 trunks.
+
+The amplifier is drawn as two blocks under the array: its first stage with the cascode bias, and its second stage with the bias mirrors, the power-down detector and the compensation. They meet on STAGEP and STAGEM. Six of the 26 bootstrapped switches sit over the array, none of them on a charge-sharing node. The plain NMOS switches with CA, the CMFB and the other 20 bootstrapped switches are stacked on the right.
+
+Between the array and the right column runs the spine, a row of vertical Metal4 trunks with one trunk a net. Blocks on the right reach it on Metal3, and the array and the mirrored blocks on the left reach it on Metal5, so the two never cross. Every port of the core is labelled on its spine trunk in the top cell. OUTP and OUTM (the OTA outputs) are kept apart from FBP and FBM (the feedback side), which the level above joins.
+
+## Blocks
+
+Each block has an NMOS row with a ptap strip under it, a channel of Metal3 trunks, and a PMOS row with one well and ntap strip for each body net, followed by its resistors. Its capacitors sit beyond the end of the channel. The input pair and the auxiliary pair are split into parts and interleaved as ABBA. Resistors are straight segments joined in series, which LVS merges.
+
+The device sizes sit in a table at the top of each section, written as in the schematic (total width, length, fingers). A resize is an edit of that table. `common_centroid` splits a matched pair into its parts, and the number of fingers must divide evenly into them.
+
+## Matching of the charge-sharing nodes
+
+The trunks of N1 and N2 (and of N3 and N4) are drawn over the same span in the array channel and on the spine. On the spine each pair lies between AVSS trunks, and in the array each pair lies between AVSS and a storage trunk that runs the whole row. The switches on these nodes are all in the right column, so each node reaches its switches the same way.
+
+## Building and checking
+
+You build the GDS with `make layout`, which runs Magic in batch and then `tools/gds_fixup.py`. Magic leaves pSD (on some resistors), nSD (on rhigh) and EXTBlock (111/0) out of its GDS, so the fix-up adds them over the poly of every rppd and rhigh cell. The result is `build/gds/integrator.gds`, and the cells and the log stay in `build/layout`. `make layout_png` draws `doc/plots/integrator_layout.png`.
+
+You check the layout with `signoff run signoff/integrator.toml --only drc,lvs` and extract it with `signoff extract signoff/integrator.toml integrator`. The ota, cmfb and sw_boot cells are listed there with no layout, for their subcircuits only.
+
+| Check | Result |
+|---|---|
+| DRC, kit KLayout deck | 0 violations |
+| LVS against the schematics with their cparasitic lines removed | match |
+| LVS against `build/xschem/integrator.spice` as it stands | fails on its 148 cparasitic elements |
+| Core size | 429.9 um x 501.0 um |
+
+The planted fault `tests/faults/c2_on_wrong_half.patch` ties C2's bottom plate to R4. LVS finds it.
