@@ -410,3 +410,18 @@ T {empties the VCMI
 decoupling cap} 3920 330 0 0 0.2 0.2 {}
 T {PD pull-downs and pull-ups, any size that settles in a few ns} 260 500 0 0 0.2 0.2 {}
 T {estimated wire loads} 1680 530 0 0 0.2 0.2 {}
+N 320 800 320 770 {lab=AVDD}
+N 320 830 320 860 {lab=IBP_OTA}
+N 620 800 620 770 {lab=AVDD}
+N 620 830 620 860 {lab=IBP_CMFB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 800 0 0 {name=MP7 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 800 0 0 {name=MP8 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 770 0 1 {name=l200 lab=AVDD}
+C {lab_pin.sym} 280 800 0 0 {name=l201 lab=PDB}
+C {lab_pin.sym} 320 860 0 1 {name=l202 lab=IBP_OTA}
+C {lab_pin.sym} 620 770 0 1 {name=l203 lab=AVDD}
+C {lab_pin.sym} 580 800 0 0 {name=l204 lab=PDB}
+C {lab_pin.sym} 620 860 0 1 {name=l205 lab=IBP_CMFB}
+T {hold the OTA's and the CMFB's PMOS mirror gates at AVDD in power-down:
+left floating, the leakage of MOC1 and MOC2 sets about 0.17 V of VSG,
+and the OTA's 180 um tail mirrors it 22 times (3.1 uA at ff_hot)} 260 880 0 0 0.2 0.2 {}

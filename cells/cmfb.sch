@@ -85,8 +85,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -100 0 0 {name=Mbiasp l=1u w=8u ng=2 m=1 mod
 C {sg13g2_pr/sg13_lv_pmos.sym} 920 -100 0 1 {name=Mfeed l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 300 0 0 {name=Mbiasn l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 300 0 1 {name=Mtail l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 150 0 0 {name=Msense l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 150 0 1 {name=Mref l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 150 0 0 {name=Msense l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 150 0 1 {name=Mref l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -100 0 0 {name=Mdiode l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -100 0 1 {name=Mdummy l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -220 0 0 {name=l1 lab=AVDD}
@@ -106,8 +106,8 @@ T {0.2 pF, keeps the sense pole-zero pair small} -380 -75 0 0 0.2 0.2 {}
 T {440 k average, costs 0.5 dB of OTA gain} -20 0 0 0 0.2 0.2 {}
 T {440 k average} -20 250 0 0 0.2 0.2 {}
 T {0.2 pF bypass} -360 340 0 0 0.2 0.2 {}
-T {pair, small gate to
-load SENSE lightly} 270 95 0 1 0.2 0.2 {}
+T {pair, W/L = 1 for a low gm, so the
+CMFB crossover stays near 2 MHz} 270 95 0 1 0.2 0.2 {}
 T {pair, reference side} 540 165 0 0 0.2 0.2 {}
 T {2.5 uA, the OTA loads
 mirror it 1:2} 250 -130 0 1 0.2 0.2 {}

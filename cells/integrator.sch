@@ -175,10 +175,10 @@ C {lab_pin.sym} 520 770 2 0 {name=l129 lab=OM}
 C {lab_pin.sym} 480 800 0 0 {name=l130 lab=PARK}
 C {lab_pin.sym} 520 830 2 0 {name=l131 lab=AVSS}
 C {lab_pin.sym} 520 800 2 0 {name=l132 lab=AVSS}
-C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=ca_p model=cap_cmim w=14.1u l=14.1u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=ca_p model=cap_cmim w=19u l=19u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 970 0 0 {name=l133 lab=CAP}
 C {lab_pin.sym} 0 1030 0 0 {name=l134 lab=AVSS}
-T {CA 0.3 pF} 70 990 0 0 0.2 0.2 {}
+T {CA 0.55 pF, averaging fraction near 1/24} 70 990 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 1000 0 0 {name=cs1_p model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 970 0 0 {name=l135 lab=CSP}
 C {lab_pin.sym} 200 1030 0 0 {name=l136 lab=AVSS}
@@ -351,10 +351,10 @@ C {lab_pin.sym} 520 2170 2 0 {name=l271 lab=OP}
 C {lab_pin.sym} 480 2200 0 0 {name=l272 lab=PARK}
 C {lab_pin.sym} 520 2230 2 0 {name=l273 lab=AVSS}
 C {lab_pin.sym} 520 2200 2 0 {name=l274 lab=AVSS}
-C {sg13g2_pr/cap_cmim.sym} 0 2400 0 0 {name=ca_m model=cap_cmim w=14.1u l=14.1u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 2400 0 0 {name=ca_m model=cap_cmim w=19u l=19u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2370 0 0 {name=l275 lab=CAM}
 C {lab_pin.sym} 0 2430 0 0 {name=l276 lab=AVSS}
-T {CA 0.3 pF} 70 2390 0 0 0.2 0.2 {}
+T {CA 0.55 pF, averaging fraction near 1/24} 70 2390 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 2400 0 0 {name=cs1_m model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 2370 0 0 {name=l277 lab=CSM}
 C {lab_pin.sym} 200 2430 0 0 {name=l278 lab=AVSS}

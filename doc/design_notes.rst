@@ -139,7 +139,9 @@ With the larger integration capacitors the comparator's free copy in ``comparato
 Power-down current rose with the larger tail
 --------------------------------------------
 
-``adc_pd`` at ff_hot gave 5.40 uA against 5 uA after the third noise attempt (3.26 uA before). The 180 um tail PMOS leaks about 3.1 uA at zero VSG at ff_hot, and the same current passes the input pair and the folding sinks. Feeding the tail from the second stage's power-down header (with the header widened to 400 um and the fixed loads retuned to 13 um) brought the cell to 2.4 uA in an operating point at ff_hot, but the noise bench's integrate, reset and strobe decks and the loop bench then lost their Newton operating points, so the change was taken back. The row stands in the pending list with its figure.
+``adc_pd`` at ff_hot gave 5.40 uA against 5 uA after the third noise attempt (3.26 uA before). Feeding the tail from the second stage's power-down header (with the header widened to 400 um and the fixed loads retuned to 13 um) brought the cell to 2.4 uA in an operating point at ff_hot, but the noise bench's integrate, reset and strobe decks and the loop bench then lost their Newton operating points, so the change was taken back.
+
+A power-down operating point of the whole analog part at ff_hot, with every device's current printed, then showed the cause. The 180 um tail carried 3.14 uA, but not at zero VSG. Nothing drove the OTA's IBP line in power-down, so it sat where its 8 um diode passed the 0.14 uA that the bias cell's off output sinks (MOC1 and MO1) leak at ff_hot, 0.17 V below AVDD, and the tail mirrored that 22 times. The bias cell now pulls IBP_OTA and IBP_CMFB to AVDD in power-down with two 1/0.5 um PMOS (MP7 and MP8), as it already did for its own GP. ``adc_pd`` at ff_hot gives 1.83 uA from AVDD and 0.82 uA from DVDD (``signoff sim signoff/adc.toml adc_pd --corner ff_hot``, 2026-12-25), and the planted always-on header raises the AVDD current to 6.3 uA in the same operating point, so the fault is caught again.
 
 Loop bench operating point at ss_cold
 -------------------------------------
@@ -232,10 +234,19 @@ Crossings
 
 bias_start settled within 0.36 to 0.51 us everywhere. The noise row holds at every 105 C crossing. The misses stand in the pending list: the power-down current at the ff 105 C crossings, the loop bench's operating point at five crossings and the switch stress.
 
-Bias generator collapses in three mismatch samples
---------------------------------------------------
+OTA common mode latched low in three mismatch samples
+----------------------------------------------------
 
-The CI run of 2026-12-24 missed ota_offset_az with 2.76 mV at 3 sigma. Twenty-seven of the 30 samples settled within 0.02 mV, and samples 16, 23 and 25 read about the raw offset after every autozero. A rerun of sample 25 with the bias and OTA nodes saved showed why: the auxiliary tail's node fell from 0.27 V to zero between 2.5 and 3 us, the OTA outputs went to AVSS and the second-stage gates to AVDD, so the bias generator had dropped to its zero-current state and its start-up did not bring it back. The same sample without the pnp emitter's 2 pF capacitor also collapsed, although the changed netlist also changed that sample's mismatch draw. A larger auxiliary pair (tail four times, and the fixed loads retuned) did not change the three samples and was taken back. The cause in the bias cell is not found yet, and the row stands in the pending list.
+The CI run of 2026-12-24 missed ota_offset_az with 2.76 mV at 3 sigma. Twenty-seven of the 30 samples settled within 0.02 mV, and samples 16, 23 and 25 read about the raw offset after every autozero. The first reading blamed the bias generator, and a larger auxiliary pair (tail four times) was tried and taken back. A rerun of sample 25 with the bias and OTA nodes saved showed that the bias generator was steady (GN 0.273 V, GP 0.688 V throughout) and that the OTA's outputs sat at AVSS from the first microsecond, before any autozero. The PMOS loads on TOPP and TOPM must supply the folding branch (the sink's 125 uA less half the 225 uA tail, about 12.5 uA) plus the auxiliary pair's 2.6 uA. The fixed part of the load gave 11.25 uA of those 15 uA, and the CMFB's part can only add current. In the three samples the sink and tail mismatch took the need below the fixed part, the CMFB's loads turned off, and the output common mode latched low. The autozero then drove the auxiliary gates to AVSS as well.
+
+The fixed loads are now 4/1 um (4.7 uA) and the CMFB loads 10/0.5 um, so the CMFB's part carries most of the load current and covers the mismatch. The wider CMFB loads doubled the common-mode crossover and took cmfb_pm at tt from 70.5 to 59.2 degrees in the first configuration, so the CMFB's sense pair went from 5/1 to 2/2 um, which gives 65.1 degrees (``ota_loop`` at tt). ``ota_offset`` at tt then settled every one of its 30 samples, with -0.015 mV at 3 sigma, and -0.037 to +0.036 mV after the change of the auxiliary pair below (``signoff sim signoff/adc.toml ota_offset --corner tt --samples 30``, 2026-12-25).
+
+Autozero range below the wake-up bench's offset
+-----------------------------------------------
+
+``adc_wake`` missed wakeup_error with 7 LSB at tt. The first autozero after power-down wrote CS to -354 mV differential, while the averaged autozero relaxed toward -90 mV. The bench gives the OTA's input pair a 3 mV offset, and the auxiliary pair could null at most 3.7 mV at tt and 2.5 mV at ss_cold, because its 5.2 uA tail was small against the 2.1 mS of the main pair after the noise redesign. With 3 mV the auxiliary pair ran deep into compression, so the direct write and the averaged loop settled at different points. The auxiliary tail now carries 10.4 uA, and the auxiliary pair went from 20/2 to 4/2 um, so its transconductance stays near a 32nd of the main pair's (for the autozero's noise) while the range grows to 6.4 mV at tt, 4.0 mV at ss_cold and 9.3 mV at ff_hot (a scratch operating-point sweep of the OTA and CMFB with ideal 10 uA bias currents at tt, 6.7 uA at ss_cold and 16.7 uA at ff_hot, as the bias cell gives them).
+
+The narrower auxiliary gates lowered the averaging fraction from 0.037 to 0.027, so the autozero's high-pass let more flicker noise through and noise_total at ff_hot rose to 304 uV. CA went from 14.1 to 19 um a side, which gives a fraction of 0.0425 and 291.3 uV at ff_hot (``signoff sim signoff/adc.toml noise --corner ff_hot``, 2026-12-25).
 
 Noise bench details met on the way
 ----------------------------------

@@ -373,8 +373,8 @@ set sw_boot_ports {A B EN AVDD AVSS REF}
 set cmfb_nmos {
     Mbiasn    1     2     1   BIASN   BIASN   AVSS
     Mtail     2     2     1   TAIL    BIASN   AVSS
-    Msense    5     1     1   VCMFB   SENSE   TAIL
-    Mref      5     1     1   MIRROR  VCM     TAIL
+    Msense    2     2     1   VCMFB   SENSE   TAIL
+    Mref      2     2     1   MIRROR  VCM     TAIL
 }
 # name      w     l     ng  drain   gate    source  well
 set cmfb_pmos {
@@ -418,7 +418,7 @@ proc common_centroid {first second w l ng parts first_drain first_gate second_dr
 
 # input pair:  w    l    ng  parts
 set ota_input_pair {256 0.5  64  4}
-set ota_aux_pair   {20  2    4   2}
+set ota_aux_pair   {4   2    2   2}
 
 # The amplifier is drawn as two blocks, its first stage with the cascode
 # bias and its second stage with the bias mirrors, the power-down detector and
@@ -429,7 +429,7 @@ set ota_aux_pair   {20  2    4   2}
 set ota_first_nmos [concat {
     Msinkp        200   2     50  FOLDP      IBN      AVSS
     Mcascnp       18    0.5   6   STAGEP     CASCN    FOLDP
-    Mauxtail      8     2     2   AUXTAIL    IBN      AVSS
+    Mauxtail      16    2     4   AUXTAIL    IBN      AVSS
 } [common_centroid Mauxp Mauxm {*}$ota_aux_pair TOPP AUXP TOPM AUXM AUXTAIL] {
     Mcascnm       18    0.5   6   STAGEM     CASCN    FOLDM
     Msinkm        200   2     50  FOLDM      IBN      AVSS
@@ -441,13 +441,13 @@ set ota_first_nmos [concat {
 set ota_first_pmos [concat {
     Mtail         180   1     45  TAIL          IBP      AVDD          AVDD
     Mcascnfeed    2     1     1   CASCN         IBP      AVDD          AVDD
-    Mloadfixp     9     1     2   TOPP          IBP      AVDD          AVDD
-    Mloadcmp      4     0.5   2   TOPP          VCMFB    AVDD          AVDD
+    Mloadfixp     4     1     1   TOPP          IBP      AVDD          AVDD
+    Mloadcmp      10    0.5   2   TOPP          VCMFB    AVDD          AVDD
     Mcascpp       18    0.5   6   STAGEP        CASCP    TOPP          AVDD
 } [common_centroid Minp Minm {*}$ota_input_pair FOLDP INP FOLDM INM TAIL TAIL] {
     Mcascpm       18    0.5   6   STAGEM        CASCP    TOPM          AVDD
-    Mloadcmm      4     0.5   2   TOPM          VCMFB    AVDD          AVDD
-    Mloadfixm     9     1     2   TOPM          IBP      AVDD          AVDD
+    Mloadcmm      10    0.5   2   TOPM          VCMFB    AVDD          AVDD
+    Mloadfixm     4     1     1   TOPM          IBP      AVDD          AVDD
     Mcascpref     1.5   0.5   1   REFP          REFP     AVDD          AVDD
 }]
 # name      type   w    l    segments  ends
@@ -651,8 +651,8 @@ set switch_nmos {
 }
 # name   top  bottom  size
 set switch_caps {
-    Ca_p   CAP  AVSS  {w 14.1 l 14.1}
-    Ca_m   CAM  AVSS  {w 14.1 l 14.1}
+    Ca_p   CAP  AVSS  {w 19 l 19}
+    Ca_m   CAM  AVSS  {w 19 l 19}
 }
 
 # Integrator core

@@ -92,7 +92,9 @@ def run(name, sources, stop_ns, probes, alters=(), marks_ns=(), watch=(), on_mar
     reader = _mark_reader(watch, on_mark) if marks_ns else None
     text = _simulate(folder, name, sources, stop_ns, vectors, tcq, options, alters, pause, reader)
     if "Timestep too small" in text:
-        print(f"{name}: timestep too small, repeating the run with {RETRY_OPTIONS}", file=sys.stderr)
+        print(f"{name}: timestep too small, repeating the run with {RETRY_OPTIONS}; the first log "
+              f"is kept as {name}.stalled.log", file=sys.stderr)
+        (folder / f"{name}.log").replace(folder / f"{name}.stalled.log")
         text = _simulate(folder, name, sources, stop_ns, vectors, tcq, RETRY_OPTIONS, alters, pause, reader)
     if "Unable to open input file" in text or "co-simulator input counts" in text:
         raise SimulationError(f"the sequencer did not load in d_cosim, see {folder}/{name}.log")
