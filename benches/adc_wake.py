@@ -33,7 +33,13 @@ FIT_FROM = 1
 # gates. It is open again well before the conversion samples its input.
 PRESET_NS = (adcbench.FIRST_CONVERSION_NS + 8.0, adcbench.FIRST_CONVERSION_NS + 30.0)
 PRESET_PROBES = adcbench.BIT_NAMES + ["valid"] + CS
-PRESET_RUNS = 2
+PRESET_RUNS = 3
+# When the wake-up autozero leaves CS close to its fixed point, CS moves by well under 1 mV a
+# conversion and the fit cannot resolve the fraction from six values. The first preset then
+# extrapolates the last step with GUESSED_FRACTION, near the 0.0385 to 0.0403 that two preset
+# runs measured between their points at tt, and the preset runs measure it again in place.
+SMALL_STEP_V = 1e-3
+GUESSED_FRACTION = 0.04
 # 0.5 mV on CS corrects about 0.05 mV of offset, which moves a code by about half an LSB
 PRESET_TOLERANCE_V = 0.5e-3
 
@@ -74,6 +80,23 @@ def offset_alters(netlist):
     return alters["sp"] + alters["sm"]
 
 
+def starting_point(values):
+    """First estimate of a relaxation's fixed point: (fixed, fraction, fitted).
+
+    The least-squares fit serves when it resolves the fraction. Where every step is below
+    SMALL_STEP_V and the fit cannot resolve it, the last step is extrapolated with
+    GUESSED_FRACTION and fitted is False. Larger steps that do not fit still fail.
+    """
+    try:
+        fixed, fraction = adcmeas.relaxation_fixed_point(values)
+        return fixed, fraction, True
+    except adcmeas.MeasurementError:
+        steps = [b - a for a, b in zip(values[:-1], values[1:])]
+        if len(steps) < 3 or not all(abs(step) < SMALL_STEP_V for step in steps) or steps[-1] == 0:
+            raise
+        return values[-1] + steps[-1] / GUESSED_FRACTION, GUESSED_FRACTION, False
+
+
 def stored(columns, index):
     """CS differential and common mode after the autozero of conversion index."""
     read = adcbench.conversion_start_ns(index) + CS_READ_NS
@@ -103,9 +126,11 @@ def main():
 
         # CS moves by a few percent a conversion, far too slowly to convert until it settles, so
         # the fixed points of its differential and common mode are fitted from their steps
-        fixed, fraction = adcmeas.relaxation_fixed_point(differential[FIT_FROM:])
-        common_fixed, common_fraction = adcmeas.relaxation_fixed_point(common[FIT_FROM:])
-        print(f"adc_wake: CS relaxes by {fraction:.4f} a conversion toward {fixed * 1e3:.3f} mV", file=sys.stderr)
+        fixed, fraction, fitted_fraction = starting_point(differential[FIT_FROM:])
+        common_fixed, common_fraction, _ = starting_point(common[FIT_FROM:])
+        source = "fitted" if fitted_fraction else "guessed, since CS moves too little to fit"
+        print(f"adc_wake: CS relaxes by {fraction:.4f} a conversion ({source}) toward {fixed * 1e3:.3f} mV",
+              file=sys.stderr)
 
         # Convert once with CS preset to the fixed point. The auxiliary pair compresses while CS
         # is far off, so the fit can miss. The step of CS at this conversion's autozero gives
@@ -148,6 +173,7 @@ def main():
     print(f"cs_last_step_mv = {(differential[-1] - differential[-2]) * 1e3:.3f}")
     print(f"cs_fit_mv = {fitted * 1e3:.3f}")
     print(f"cs_fraction = {fraction:.4f}")
+    print(f"cs_fraction_fitted = {int(fitted_fraction)}")
     print(f"cs_fixed_mv = {fixed * 1e3:.3f}")
     print(f"cs_fixed_distance_mv = {distance * 1e3:.3f}")
     print(f"cs_local_fraction = {local:.4f}")

@@ -1,13 +1,7 @@
 ota_loop OTA and CMFB loop gain of the integrator core, broken at its output ports
 
-* The operating point needs more Newton iterations than the default allows,
-* or ngspice falls back to a transient op that has not settled.
+* The operating point needs more Newton iterations than the default allows.
 .option itl1=1000
-
-* At ss_cold Newton's method and its stepping fail on the core with the real bias
-* cell, so the operating point may come from a transient of 50 us, long enough to
-* settle every hold resistor below. The checks after each op hold it.
-.option optran=0 0 0 10n 50u 0
 
 .param vcmlevel=0.6 vcmilevel=0.2 vrefhalf=0.26
 
@@ -132,52 +126,132 @@ rboot_sac_m boot_sac_m xint.xsac_m.top 10meg
 vstimulusp stimulusp vcmi dc 0 ac 0
 vstimulusm stimulusm vcmi dc 0 ac 0
 
+* starting guesses for the operating point
+* From zero, Newton's method ends in nan at every corner, and at ss_cold gmin and
+* source stepping stall as well. So each configuration is first settled by a
+* transient operating point, and its bias, OTA and CMFB levels come back as these
+* nodesets. Newton's method then starts from them in the op and in every ac, and
+* releases them before it converges, so they do not move the answer. A node that
+* the netlist lacks stops the bench.
+.param guess1=0 guess2=0 guess3=0 guess4=0 guess5=0 guess6=0 guess7=0 guess8=0
+.param guess9=0 guess10=0 guess11=0 guess12=0 guess13=0 guess14=0 guess15=0 guess16=0
+.param guess17=0 guess18=0 guess19=0 guess20=0 guess21=0 guess22=0 guess23=0 guess24=0
+.param guess25=0 guess26=0 guess27=0 guess28=0 guess29=0 guess30=0 guess31=0 guess32=0
+.param guess33=0 guess34=0 guess35=0 guess36=0 guess37=0 guess38=0 guess39=0 guess40=0
+.param guess41=0 guess42=0 guess43=0 guess44=0 guess45=0 guess46=0 guess47=0 guess48=0
+.param guess49=0 guess50=0 guess51=0 guess52=0 guess53=0 guess54=0 guess55=0 guess56=0
+.param guess57=0
+.nodeset v(ibn_ota)={guess1} v(ibp_cmfb)={guess2} v(ibp_ota)={guess3} v(vcmi)={guess4}
+.nodeset v(xbias.dr)={guess5} v(xbias.e)={guess6} v(xbias.gc)={guess7} v(xbias.gn)={guess8}
+.nodeset v(xbias.gnc)={guess9} v(xbias.gp)={guess10} v(xbias.pdb)={guess11} v(xbias.s)={guess12}
+.nodeset v(xbias.sm)={guess13} v(xbias.vg)={guess14} v(xbias.vref)={guess15} v(xbias.xa)={guess16}
+.nodeset v(xbias.xb)={guess17} v(xbias.xd)={guess18} v(xbias.xfd)={guess19} v(xbias.xo1)={guess20}
+.nodeset v(xbias.xo2)={guess21} v(xbias.xo3)={guess22} v(xbias.xp)={guess23} v(xbias.xs)={guess24}
+.nodeset v(xbias.xsf)={guess25} v(xbias.yp)={guess26} v(xbias.zp)={guess27} v(fbm)={guess28}
+.nodeset v(fbp)={guess29} v(outm)={guess30} v(outp)={guess31} v(xint.gam)={guess32}
+.nodeset v(xint.gap)={guess33} v(xint.sm)={guess34} v(xint.sp)={guess35} v(xint.vcmfb)={guess36}
+.nodeset v(xint.xcmfb.biasn)={guess37} v(xint.xcmfb.mirror)={guess38} v(xint.xcmfb.sense)={guess39} v(xint.xcmfb.tail)={guess40}
+.nodeset v(xint.xota.absent)={guess41} v(xint.xota.auxtail)={guess42} v(xint.xota.cascn)={guess43} v(xint.xota.cascp)={guess44}
+.nodeset v(xint.xota.foldm)={guess45} v(xint.xota.foldp)={guess46} v(xint.xota.present)={guess47} v(xint.xota.refn)={guess48}
+.nodeset v(xint.xota.refp)={guess49} v(xint.xota.secondsource)={guess50} v(xint.xota.stagem)={guess51} v(xint.xota.stagep)={guess52}
+.nodeset v(xint.xota.tail)={guess53} v(xint.xota.topm)={guess54} v(xint.xota.topp)={guess55} v(xint.xota.zerom)={guess56}
+.nodeset v(xint.xota.zerop)={guess57}
+
+* comparator in reset, with its NAND latch set one way
+* The latch is bistable and the tail node is held by leakage alone, so both are
+* given a level, or Newton can stop on the latch's metastable point.
+.nodeset v(dec)={dvdd} v(decb)=0 v(xcmp.z1)={dvdd} v(xcmp.z2)={dvdd} v(xcmp.y1)=0 v(xcmp.y2)=0
+.nodeset v(xcmp.x1)={vdd} v(xcmp.x2)={vdd} v(xcmp.a1)={vdd} v(xcmp.a2)={vdd} v(xcmp.t)={vcmlevel}
+.nodeset v(xcmp.xu1.net1)={dvdd/2} v(xcmp.xu2.net1)=0
+
 .control
 set num_threads=1
 set worst_pm = 180
 set worst_cm_pm = 180
 set worst_gain = 200
 
+* nodes whose settled levels are handed to the Newton solve
+set guessed = ( ibn_ota ibp_cmfb ibp_ota vcmi xbias.dr xbias.e xbias.gc xbias.gn )
+set guessed = ( $guessed xbias.gnc xbias.gp xbias.pdb xbias.s xbias.sm xbias.vg xbias.vref xbias.xa )
+set guessed = ( $guessed xbias.xb xbias.xd xbias.xfd xbias.xo1 xbias.xo2 xbias.xo3 xbias.xp xbias.xs )
+set guessed = ( $guessed xbias.xsf xbias.yp xbias.zp fbm fbp outm outp xint.gam )
+set guessed = ( $guessed xint.gap xint.sm xint.sp xint.vcmfb xint.xcmfb.biasn xint.xcmfb.mirror xint.xcmfb.sense xint.xcmfb.tail )
+set guessed = ( $guessed xint.xota.absent xint.xota.auxtail xint.xota.cascn xint.xota.cascp xint.xota.foldm xint.xota.foldp xint.xota.present xint.xota.refn )
+set guessed = ( $guessed xint.xota.refp xint.xota.secondsource xint.xota.stagem xint.xota.stagep xint.xota.tail xint.xota.topm xint.xota.topp xint.xota.zerom )
+set guessed = ( $guessed xint.xota.zerop )
+
 foreach config integrate hold autozero first
+  foreach pass settle solve
 
-  * set the enables of the configuration
-  foreach enable s_smp s_rv s_cm s_sh s_is s_ix s_sz s_ov s_oo s_az s_as s_ac
-    alter @e{$enable}[gain] = 0
-  end
-  alter @rholdstorep[resistance] = 10e3
-  alter @rholdstorem[resistance] = 10e3
-  strcmp differs $config integrate
-  if $differs = 0
-    set enables = ( s_cm s_is s_oo s_as )
-  end
-  strcmp differs $config hold
-  if $differs = 0
-    set enables = ( s_cm s_rv s_oo s_as )
-  end
-  strcmp differs $config autozero
-  if $differs = 0
-    set enables = ( s_smp s_rv s_sz s_ov s_az )
-    alter @rholdstorep[resistance] = 1e9
-    alter @rholdstorem[resistance] = 1e9
-  end
-  strcmp differs $config first
-  if $differs = 0
-    set enables = ( s_smp s_rv s_sz s_ov s_az s_ac )
-    alter @rholdstorep[resistance] = 1e9
-    alter @rholdstorem[resistance] = 1e9
-  end
-  foreach enable $enables
-    alter @e{$enable}[gain] = 1
+    * set the enables of the configuration
+    foreach enable s_smp s_rv s_cm s_sh s_is s_ix s_sz s_ov s_oo s_az s_as s_ac
+      alter @e{$enable}[gain] = 0
+    end
+    alter @rholdstorep[resistance] = 10e3
+    alter @rholdstorem[resistance] = 10e3
+    strcmp differs $config integrate
+    if $differs = 0
+      set enables = ( s_cm s_is s_oo s_as )
+    end
+    strcmp differs $config hold
+    if $differs = 0
+      set enables = ( s_cm s_rv s_oo s_as )
+    end
+    strcmp differs $config autozero
+    if $differs = 0
+      set enables = ( s_smp s_rv s_sz s_ov s_az )
+      alter @rholdstorep[resistance] = 1e9
+      alter @rholdstorem[resistance] = 1e9
+    end
+    strcmp differs $config first
+    if $differs = 0
+      set enables = ( s_smp s_rv s_sz s_ov s_az s_ac )
+      alter @rholdstorep[resistance] = 1e9
+      alter @rholdstorem[resistance] = 1e9
+    end
+    foreach enable $enables
+      alter @e{$enable}[gain] = 1
+    end
+
+    * settle by a transient operating point, then solve from the settled levels
+    * Newton's method from the nodesets failed once in autozero on the extracted core at
+    * ff 105 C with 1.08 V, so the transient stays behind gmin and source stepping there.
+    strcmp settling $pass settle
+    if $settling = 0
+      optran 0 0 0 10n 20u 0
+    else
+      optran 1 1 1 10n 20u 0
+    end
+    set beforeop = $curplot
+    op
+
+    * check the operating point, whose plot is left empty when it fails
+    let found = 0
+    let found = length(v(outp))
+    strcmp noop $curplot $beforeop
+    if ($noop = 0) | (found = 0)
+      echo "ERROR: no operating point in $config"
+      quit 1
+    end
+
+    * hand the settled levels to the nodesets and load them
+    if $settling = 0
+      let index = 0
+      foreach node $guessed
+        let index = index + 1
+        let seen = 0
+        let seen = length(v($node))
+        if seen = 0
+          echo "ERROR: no node $node to hand to the nodesets"
+          quit 1
+        end
+        let level = v($node)
+        alterparam guess$&index = $&level
+      end
+      reset
+    end
   end
 
-  * check the operating point, which leaves no new plot when it fails
-  set beforeop = $curplot
-  op
-  strcmp noop $curplot $beforeop
-  if $noop = 0
-    echo "ERROR: no operating point in $config"
-    quit 1
-  end
   let iavdd = -i(vavdd)*1e6
   let iavddbias = -i(vavddbias)*1e6
   let outcm = 1000*(v(outp)+v(outm))/2

@@ -146,12 +146,16 @@ A power-down operating point of the whole analog part at ff_hot, with every devi
 Loop bench operating point at ss_cold
 -------------------------------------
 
-Holding the integrator and the bias cells, the loop bench found no Newton operating point at ss_cold. The bias cell alone converges and so does the core with ideal bias currents, but not both together, and an on bootstrapped switch has no DC state at all, because its boost capacitor floats. Each boost capacitor is now tied through 10 Mohm to AVDD, as it is charged, and the holding resistors were lowered (100 kohm on the summing nodes, 10 Mohm across CINT, 1 Mohm on the plates) so that ngspice's transient fallback settles within its 50 us (``.option optran``). The bench's operating point checks decide whether that point is used.
+Holding the integrator and the bias cells, the loop bench found no Newton operating point at ss_cold. The bias cell alone converges and so does the core with ideal bias currents, but not both together, and an on bootstrapped switch has no DC state at all, because its boost capacitor floats. Each boost capacitor is now tied through 10 Mohm to AVDD, as it is charged, and the holding resistors were lowered (100 kohm on the summing nodes, 10 Mohm across CINT, 1 Mohm on the plates). That let ngspice's transient fallback settle (``.option optran``), but only at tt and ff_hot within the time-out; at ss_cold the fallback stopped on the VCMI reference's pnp in the autozero configuration, and the rows stood unmeasured there.
+
+The bench now settles each configuration by a transient operating point first (``optran`` of 20 us in the control section), hands the settled levels of the bias cell, the bias lines, the ports, the summing nodes and the OTA's and CMFB's inner nodes back as ``.nodeset`` guesses, reloads the circuit and solves it by Newton's method from them, with the transient fallback switched off. Nodesets are released before Newton converges, so they choose the start, not the answer. On the extracted core the sign-off renames the inner nodes to the flat netlist's names; a first cut that guessed only the nodes outside the OTA and CMFB found no operating point in the autozero configuration of the extracted core at tt, so the inner nodes stay, and a node that the netlist lacks stops the bench. With this, ota_loop runs at ss_cold on the schematic (81.5 dB, 79.5 and 67.8 deg, ``signoff sim signoff/adc.toml ota_loop --corner ss_cold``, 2026-12-25) and on the extracted core (78.7 deg, the same command on ``signoff/integrator.toml``), in about 1.5 minutes at ss_cold and 3 minutes at ff_hot on the extracted core, where one run had taken up to 30 minutes before.
 
 VCMI reference's pnp stalled the whole-ADC runs
 -----------------------------------------------
 
 The emitter of the pnp in the VCMI reference is fed by a PMOS mirror and carried only the pnp's own 28 fF, so it followed the mirror's gate (0.31 to 0.71 of it, ff_hot to ss_cold) and ngspice's BJT convergence test, which asks Vbe to settle within about 30 uV, cut the step until "timestep too small". The pnp is the only device of the ADC with this test, because the MOS and resistor models are OSDI models. The model has no thermal node, so self-heating was not the cause. A 2 pF cap_cmim from the emitter to AVSS (CE) keeps the emitter within 0.07 of the gate at 100 MHz. VCMI and every bias current are unchanged at all three corners, and bias_start's settling went from 0.547 to 0.629 us at ss_cold. adc_pd and adc_dc at ff_hot ran through at the first attempt with CE, as they also did without it in this session, so the stall itself was not reproduced; the repeat at reltol 1e-4 stays in the runner as a recorded fallback.
+
+On 2026-12-25 the stall came back at tt, in ``adc_wake``'s first run at 10.094 us, the eleventh ns after a falling clock edge of the fourth conversion, when the bit's share and reset draw a current spike. It repeats exactly: copies of that deck stopped at the same time with ``bypass=0`` and with ``itl4=50`` at reltol 1e-3. Without CE the deck ran past that point, and without the 1 Tohm shunt it stopped earlier, at 8.43 us. So the stall is a numerical fragility of ngspice's BJT convergence test that any change of the deck moves, and CE does not cure it. The repeat at reltol 1e-4, which went through, stays the fallback. Running every first attempt at reltol 1e-4 would double the CPU time of every whole-ADC run, and replacing the pnp would change the VCMI reference over the corners, so neither was done.
 
 Share switch took charge from the shared nodes
 ----------------------------------------------
@@ -161,12 +165,18 @@ The first halving bench on the extracted core (``benches/halving.sp`` in ``signo
 Wake-up error after the larger CS
 ---------------------------------
 
-With CS at 15 pF a side the averaged correction relaxes over about 20 conversions, so ``adc_wake`` now fits CS's change per conversion, presets CS to the fixed point in a second run and takes the settled code there. At tt on the extracted core the first autozero after power-down wrote CS near -354 mV, while the averaged autozero settles near -90 mV, and the first code was 967 against a settled 960 (8 LSB apart on the schematic, 958 against 950). The direct write onto CA and CS together and the normal autozero onto CA alone do not reach the same point, because the charge that the switches leave on the small CA is part of the averaged value. The row stands in the pending list; matching the first autozero to the averaged one (for example a first autozero onto CA alone, repeated through the wake-up wait) is the planned fix.
+With CS at 15 pF a side the averaged correction relaxes over about 20 conversions, so ``adc_wake`` fits CS's change per conversion, presets CS to the fixed point in a second run and takes the settled code there. At tt on the extracted core the first autozero after power-down wrote CS near -354 mV, while the averaged autozero settled near -90 mV, and the first code was 967 against a settled 960 (8 LSB apart on the schematic, 958 against 950). The auxiliary pair could null only 3.7 mV at tt against the bench's 3 mV offset, so it worked near the end of its range, where a small error of the first stage's current needs a large change of CS. With the autozero's range widened to 6.4 mV (see "Autozero range below the wake-up bench's offset") the first autozero writes CS within 7 mV of the averaged fixed point.
 
-Extracted core too slow for the whole-ADC benches
--------------------------------------------------
+CS then moves by only 0.25 mV a conversion, too little for the fit to resolve its fraction from six conversions, and the bench stopped. It now extrapolates the last step with a guessed fraction of 0.04 where every step is below 1 mV, and the preset runs measure the fraction between two points, as before. At tt on the schematic (``signoff sim signoff/adc.toml adc_wake --corner tt``, 2026-12-25) the first autozero left CS at -82.6 mV, the preset runs measured fractions of 0.040 and 0.039 and found the fixed point at -75.8 mV, and the first code was 954 against a settled 952, which meets the 2 LSB row with no margin. The code moves by about half an LSB for each mV of CS, because the residual offset is added about eleven times in a conversion. The remaining 7 mV is the charge that the autozero switches leave on CA alone in the averaged autozero and on CA and CS together in the first one.
 
-With the integrator's layout key in ``signoff/adc.toml`` the whole-ADC benches simulated the extracted core (about 1000 devices and 2800 wiring capacitors). ``adc_wake`` at tt took about 33 minutes instead of 17, and ``adc_dc`` at tt stopped once with "timestep too small" and had not finished its repeat after 25 minutes. The layout key was taken out of the whole-ADC configuration, so the extracted core is judged by ``ota_pm_drawn`` and the halving bench only, and ``adc_dc`` on the extracted core stays in the pending list. The demo's four codes on the extracted core (101, 376, 641 and 929) differed from the schematic's ideal codes by up to 8 LSB, so its linearity is still open.
+Whole-ADC benches on the extracted core
+---------------------------------------
+
+With the integrator's layout key in ``signoff/adc.toml`` the whole-ADC benches simulate the extracted core (about 1000 devices and 2800 wiring capacitors) and take about twice their schematic time: ``adc_dc`` at tt ran 25 minutes against 13, and ``adc_wake`` about 33 minutes against 17 for its first run. ``adc_dc`` at tt on the extracted core (``signoff sim`` of a configuration that adds the layout key, 2026-12-25) gave codes of 32, 169, 304, 446, 573, 716, 857 and 1006 against 30, 167, 305, 442, 581, 718, 856 and 993 on the schematic, an INL of 9.05 LSB against 0.667. The step across midscale is 127 codes instead of 139, and the top code is 13 LSB high. Single conversions of the extracted core with chosen couplings grounded in a copy of its netlist showed the cause. The trunks of N1 and N2 (and of N3 and N4) ran side by side in the array channel, with about 100 fF and 126 fF between them. When C1 samples VREFP, N2 still holds the input, so the sampled reference and every later share moved with the input (steps of 255, 125 and 61 mV at +490 mV against 260, 130 and 65 on the schematic). Grounding those two couplings alone brought the steps back to within 0.1 % of the schematic's. The halving bench had not seen it, because it shares a fixed level. A smaller effect came from the right plates R2 and R4 beside the OTA outputs, which acts as extra feedback of opposite sign for the two polarities.
+
+The array channel now has an AVSS shield between the nodes of each pair, tied to every ground stub that crosses it, and the channels of the right column and the spine keep a quiet trunk between the nodes and keep R2 and R4 away from the outputs. Each pair keeps about 6 fF, most of it inside the sharing switch. A single conversion at +490 mV then gave steps of 258.6, 129.2 and 64.6 mV, and ``adc_dc`` at ss_cold on this core gave an INL of 0.583 LSB (local sign-off run of 2026-12-25, ``signoff run signoff/adc.toml``).
+
+``adc_pd`` found the bootstrapped switches by their ``sw_boot`` instances, which the flat extracted core does not have, and stopped. It now takes the switches and their sides from the integrator's schematic, which the core matched in LVS, and probes each gate on its flat net (``xsin_p_gate`` for ``xsin_p/gate``), and it stops if the simulated core lacks a net. The fault patch of the OTA's power-down switch, applied to a copy, raised the AVDD current in power-down at ff_hot from 1.83 to 6.33 uA on the schematic (``signoff sim signoff/adc.toml adc_pd --corner ff_hot`` in the patched copy, 2026-12-25), so pd_current catches it.
 
 Crossings
 ---------

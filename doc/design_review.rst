@@ -107,7 +107,7 @@ Findings of the second review
      - No run checks or simulates the extracted integrator core, so a routing imbalance between the two charge-sharing nodes goes unseen.
      - Serious
      - A configuration of kind analog for the drawn core with DRC, LVS, the OTA benches on the extracted netlist and ``adc_dc`` with the extracted core. C1's and C2's nodes are routed alike, and the share switch's boost tracks VCM so that it takes no charge from the shared nodes.
-     - ``signoff/integrator.toml`` (exists): DRC, LVS, ota_pm_drawn and the halving bench on the extracted core, which gave a differential ratio of 0.49963 at tt (0.073 % low; 0.42 % low before the share switch's boost was moved to VCM). ``adc_dc`` on the extracted core is not run, because it was too slow for CI (pending).
+     - ``signoff/integrator.toml`` (exists): DRC, LVS, ota_pm_drawn and the halving bench on the extracted core, which gave a differential ratio of 0.49963 at tt (0.073 % low; 0.42 % low before the share switch's boost was moved to VCM). Every whole-ADC bench of ``signoff/adc.toml`` now simulates the extracted core. ``adc_dc`` on it gave an INL of 9.05 LSB at tt against 0.667 on the schematic, so the linearity rows of the extracted core stand in the pending list.
    * - S4
      - A user who ties PD low at power-up gets no reset, so READY and the first autozero are undefined.
      - Serious
@@ -166,10 +166,10 @@ The first transistor circuit was read as a designer would at a design review: it
    * - F8
      - With a small averaging fraction the wake-up bench cannot reach the settled code in ten conversions.
      - Serious
-     - adc_wake fits CS's change per conversion to a geometric relaxation, runs from the fixed point (at most twice, correcting the point) and takes the settled code there.
-     - adc_wake (exists). At tt on the extracted core it found the fixed point at -90.4 mV and the settled code 960 against a first code of 967, an error of 7 LSB against 2 LSB, so wakeup_error stands in the pending list. The first autozero after power-down writes CS near -354 mV, far from the averaged fixed point; no fix is built yet.
+     - adc_wake fits CS's change per conversion to a geometric relaxation, or extrapolates it with a guessed fraction where CS moves too little to fit, runs from the fixed point (at most three times, correcting the point from the measured steps) and takes the settled code there. The autozero's range was widened, so the first autozero writes CS within 7 mV of the averaged fixed point.
+     - adc_wake (exists, tested in ``tests/test_adc_wake.py``). At tt on the schematic the first code was 954 against a settled 952, which meets the 2 LSB row with no margin (design notes). Before the range was widened the error was 7 LSB on the extracted core.
    * - F9
      - The VCMI reference's pnp stopped whole-ADC runs with "timestep too small".
      - Minor
      - A 2 pF capacitor on the pnp's emitter keeps it from following the mirror gate, which had tripped ngspice's BJT convergence test.
-     - The whole-ADC benches at ff_hot; the stall was not reproduced in this session with or without the fix, so the runner's repeat at reltol 1e-4 stays as a recorded fallback.
+     - Not fixed. The stall came back at tt in ``adc_wake`` on 2026-12-25, at the same time in every copy of the deck at reltol 1e-3, and moved when CE or the shunt was taken out, so it is a numerical fragility that CE does not cure (design notes). The runner's repeat at reltol 1e-4 went through and stays as the recorded fallback, and every repeat keeps its first log.

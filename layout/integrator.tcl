@@ -216,11 +216,17 @@ proc ntap_strip {x1 x2 y net} {
     lappend ::stubs [list $net $x $y m2]
 }
 
-# Channel of trunks, one a net, joined to the stub points; port trunks run on to the edge
+# Channel of trunks, one a net, joined to the stub points; port trunks run on to the edge.
+# A shield slot only keeps its place in the channel, and the caller draws its trunk.
 proc channel {bottom nets edge ports {trunk_layer m3}} {
     set y [expr {$bottom + 0.5}]
     set level [string index $trunk_layer end]
     foreach net $nets {
+        if {[string match shield:* $net]} {
+            set ::trunk($net) $y
+            set y [expr {$y + 0.6}]
+            continue
+        }
         set xs {}
         foreach stub $::stubs {
             lassign $stub name x from layer
@@ -267,6 +273,9 @@ proc draw_block {cell nmos pmos resistors caps ports} {
     foreach {name top bottom size} $caps {lappend nets $top $bottom}
     if {$ports eq "*"} {set ports [lsort -unique $nets]}
     set nets [lsort -unique [concat $nets $ports AVSS]]
+    if {[info exists ::channel_order($cell)]} {
+        set nets [lsort -command [list by_order $::channel_order($cell)] $nets]
+    }
 
     # draw the NMOS row and its substrate ties
     set x $start
@@ -505,7 +514,8 @@ set cap_rows {
 }
 set cap_columns 5
 # trunk order in each channel, bottom first, so that every charge-sharing node lies between quiet ones
-set cap_channel_order {SP SM OM OP R2 R4 AVSS N1 N3 N2 N4 CSP CSM}
+# and no right plate lies beside an output
+set cap_channel_order {OM OP SP SM R2 R4 AVSS N1 N3 shield:N1 shield:N3 N2 N4 CSP CSM}
 
 proc by_order {order first second} {
     set a [lsearch $order $first]
@@ -519,6 +529,9 @@ proc by_order {order first second} {
 set cap_matched {N1 N2 N4 N3}
 # trunks that run the whole row, so both storage nodes lie beside their sharing nodes alike
 set cap_full_span {CSP CSM}
+# AVSS trunks between the nodes of each charge-sharing pair. N1 floats while C2 is reset, so any
+# capacitance from N1 to N2 lowers every bit cycle's ratio by about its own share of C1 plus C2.
+set cap_shields {N1 shield:N1 N3 shield:N3}
 
 proc draw_cap_array {} {
     puts "layout: drawing the capacitor array"
@@ -539,6 +552,9 @@ proc draw_cap_array {} {
             lappend nets [lindex $unit 1] [lindex $unit 2]
         }
         set nets [lsort -unique $nets]
+        foreach {net shield} $::cap_shields {
+            if {$net in $nets} {lappend nets $shield}
+        }
         set nets [lsort -command [list by_order $::cap_channel_order] $nets]
 
         # place the row over its channel
@@ -568,7 +584,13 @@ proc draw_cap_array {} {
             lappend ::unit_x($name) $via_x
             incr column
         }
-        channel $y $nets $right $nets m5
+        # keep the ground stubs, which the shields tie to where they cross
+        set grounds {}
+        foreach stub $::stubs {
+            if {[lindex $stub 0] eq "AVSS"} {lappend grounds [lindex $stub 1]}
+        }
+        set ports [lsearch -all -inline -not -glob $nets shield:*]
+        channel $y $nets $right $ports m5
         foreach net $::cap_full_span {
             if {$net in $nets} {
                 hwire m5 $::trunk($net) 0.5 $right
@@ -580,7 +602,24 @@ proc draw_cap_array {} {
                 hwire m5 $::trunk($short) [expr {$start - 0.15}] $right
             }
         }
-        foreach net $nets {
+
+        # draw each shield over its pair's span, tied to every ground stub that crosses it
+        foreach {net shield} $::cap_shields {
+            if {$shield ni $nets} continue
+            if {$::trunk(AVSS) > $::trunk($shield)} {error "$shield lies under the AVSS trunk"}
+            set pair [dict get {N1 {c1 c2} N3 {c3 c4}} $net]
+            set start [tcl::mathfunc::min {*}[lmap unit $pair {lindex $::unit_x($unit) 0}]]
+            hwire m5 $::trunk($shield) [expr {$start - 0.15}] $right
+            set tied 0
+            foreach x $grounds {
+                if {$x > $start} {
+                    cut via4 $x $::trunk($shield)
+                    incr tied
+                }
+            }
+            if {$tied == 0} {error "$shield crosses no ground stub"}
+        }
+        foreach net $ports {
             lappend ::cap_ports $net $::trunk($net)
             port_label $net m5 [expr {$right - 0.1}] $::trunk($net)
         }
@@ -649,6 +688,8 @@ set switch_nmos {
     Mpka_m   0.3   0.5   1   CAM    PARK   AVSS
     Mpks_m   0.3   0.5   1   CSM    PARK   AVSS
 }
+# trunk order, bottom first, with quiet trunks between the charge-sharing nodes and the outputs away from the right plates
+set channel_order(switches) {AVSS N1 CSP N2 VCMI N3 CSM N4 PARK R2 R4 SM SP S_IS S_IX S_RV S_SZ CAM CAP OM OP}
 # name   top  bottom  size
 set switch_caps {
     Ca_p   CAP  AVSS  {w 19 l 19}
@@ -698,8 +739,8 @@ set boot_switches {
 set block_gap 1.5
 # spine trunks drawn alike, so each charge-sharing pair sees the same wire
 set spine_matched {N1 N2 N3 N4}
-# spine order, left first, with each charge-sharing pair between quiet trunks
-set spine_order {AVSS N1 N2 shield:N1 VREFP VREFM shield:N3 N3 N4 shield:N4 VCM}
+# spine order, left first, with every charge-sharing node between quiet trunks
+set spine_order {AVSS N1 shield:N1 N2 shield:N2 VREFP VREFM shield:N3 N3 shield:N4 N4 shield:N4.outer VCM}
 # bootstrapped switches in the left column, over the array; none of them is on a charge-sharing node
 set left_switches {xsoo_m xsov_m xsoa_m xsaa_m xsas_m xsac_m}
 
@@ -802,8 +843,10 @@ proc draw_integrator {blocks} {
         set reach($first) $both
         set reach($second) $both
     }
-    foreach net $::spine_matched {
-        set reach(shield:$net) $reach($net)
+    foreach slot $spine_nets {
+        if {[regexp {^shield:([^.]+)} $slot - net]} {
+            set reach($slot) $reach($net)
+        }
     }
 
     # draw the AVSS shields, tied wherever a ground line from the right crosses them

@@ -136,7 +136,7 @@ def relaxation_fixed_point(values, min_values=4, max_residual=0.05):
     if step.size > 2:
         error = math.sqrt(np.sum(residual**2) / (step.size - 2) / spread)
         if fraction < 3.0 * error:
-            raise MeasurementError(f"the fraction {fraction:.4g} is within three standard errors ({error:.2g}) of zero")
+            raise MeasurementError(f"the fraction {fraction:.4g} is within three standard errors ({3.0 * error:.2g}) of zero")
     worst = float(np.max(np.abs(residual)))
     if worst > max_residual * float(np.max(np.abs(step))):
         raise MeasurementError(f"the steps are not geometric: a residual of {worst:.3g} against steps up to {np.max(np.abs(step)):.3g}")

@@ -18,7 +18,11 @@ The device sizes sit in a table at the top of each section, written as in the sc
 
 ## Matching of the charge-sharing nodes
 
-The trunks of N1 and N2 (and of N3 and N4) are drawn over the same span in the array channel and on the spine. On the spine each pair lies between AVSS trunks, and in the array each pair lies between AVSS and a storage trunk that runs the whole row. The switches on these nodes are all in the right column, so each node reaches its switches the same way.
+The trunks of N1 and N2 (and of N3 and N4) are drawn over the same span in the array channel and on the spine. The two nodes of a pair never run side by side. In the array channel an AVSS shield lies between them, tied to every ground stub that crosses it, and the storage trunk that runs the whole row lies on the far side of N2 (N4). On the spine every node lies between AVSS trunks, and in the channel of the right column a quiet trunk (CSP, VCMI or CSM) separates them. The switches on these nodes are all in the right column, so each node reaches its switches the same way.
+
+The shields matter for linearity as well as for the ratio. When C1 is sampled, N1 holds VREFP while N2 still holds VINP, so a capacitance between the two nodes adds an input-dependent charge to the first share. About 100 fF between N1 and N2 and 126 fF between N3 and N4, with the pairs drawn side by side, moved the sampled reference by 2 % at full scale and gave 9 LSB of INL on adc_dc. The shielded core keeps about 6 fF in each pair, most of it inside the sharing switch.
+
+The right plates R2 and R4 are kept away from the OTA outputs (OM and OP) in every channel. A coupling from an output to a right plate acts as extra feedback while that plate is on a summing node, with the opposite sign for the two polarities, so it makes the steps of one polarity larger than those of the other.
 
 ## Building and checking
 
@@ -31,6 +35,6 @@ You check the layout with `signoff run signoff/integrator.toml --only drc,lvs` a
 | DRC, kit KLayout deck | 0 violations |
 | LVS against the schematics with their cparasitic lines removed | match |
 | LVS against `build/xschem/integrator.spice` as it stands | fails on its 148 cparasitic elements |
-| Core size | 429.9 um x 501.0 um |
+| Core size | 435.7 um x 501.3 um |
 
 The planted fault `tests/faults/c2_on_wrong_half.patch` ties C2's bottom plate to R4. LVS finds it.
