@@ -57,23 +57,23 @@ Each figure names whether it comes from the schematic or the extracted integrato
      - by design
    * - INL, eight DC inputs, straight-line fit
      - at most 1.5 LSB at tt, 3 LSB at every corner
-     - 0.667 LSB, worst at tt
-     - schematic, adc_dc, every corner
+     - 0.464 to 0.929 LSB, worst at ff_hot
+     - extracted core, adc_dc, every corner
    * - Gain error, raw
      - reported
-     - -0.61 to +0.13 %
-     - schematic, adc_dc, every corner
+     - -0.86 to +0.03 %
+     - extracted core, adc_dc, every corner
    * - Offset, raw
      - reported
-     - 0 LSB at every corner
-     - schematic, adc_dc, every corner
+     - -1.6 to -1.3 LSB
+     - extracted core, adc_dc, every corner
    * - Offset after autozero, 3 sigma of 10 mismatch samples
      - within 12 LSB (stretch)
-     - -553 to +476 LSB, not met (the bias collapsed in some samples)
-     - schematic, adc_offset, tt
+     - -0.5 to +0.5 LSB
+     - extracted core, adc_offset, tt
    * - Input-referred noise at 105 C, estimate from .noise
      - at most 300 uV
-     - 262 to 293 uV
+     - 258.6 uV at ss_cold, 291.3 uV at ff_hot
      - schematic, noise, worst at ff_hot
    * - Comparator noise at 105 C, estimate from .noise
      - at most 200 uV
@@ -82,37 +82,37 @@ Each figure names whether it comes from the schematic or the extracted integrato
    * - Wake-up from PD release to the first valid code
      - at most 5 us
      - 4.26 us
-     - extracted core, single adc_wake run, tt
+     - extracted core, adc_wake, every corner
    * - First code after wake-up against the settled code, 3 mV OTA offset
      - at most 2 LSB
-     - 7 LSB, not met
-     - extracted core, single adc_wake run, tt
+     - 3 to 7 LSB, not met (2 LSB at tt on the schematic)
+     - extracted core, adc_wake, worst at ss_cold
    * - AVDD power at 500 kS/s
      - at most 700 uW at tt
-     - 652.8 uW
-     - schematic, adc_wake, tt
+     - 660.6 uW
+     - extracted core, adc_wake, tt
    * - AVDD current in power-down
      - at most 5 uA at ff_hot
-     - 5.46 uA, not met
-     - schematic, adc_pd, ff_hot
+     - 1.82 uA
+     - extracted core, adc_pd, ff_hot
    * - OTA DC gain, loaded
      - at least 66 dB
-     - 79.3 to 81.2 dB at tt and ff_hot; ss_cold not measured
-     - schematic, single ota_loop runs
+     - 79.2 to 81.6 dB, worst at ff_hot
+     - extracted core, ota_loop
    * - OTA phase margin, differential / CMFB
      - at least 55 deg
-     - 77.4 / 69.2 deg, worst of tt and ff_hot; ss_cold not measured
-     - schematic, single ota_loop runs
+     - 78.1 / 56.3 deg, worst at tt and ff_hot
+     - extracted core, ota_loop
    * - OTA offset after autozero, 3 sigma of 30
      - within 0.5 mV
-     - 2.76 mV, not met
-     - schematic, ota_offset, tt
+     - -0.037 to +0.036 mV
+     - schematic, single ota_offset run, tt
    * - Bias start-up to 1 %
      - at most 1.5 us
-     - 0.63 us
-     - schematic, bias_start, ss_cold
+     - 0.36 to 0.57 us at the crossings
+     - schematic, make crossings
 
-Figures without a named single run come from the clean-clone CI run of commit 2ba8ad4 on 2026-12-24 (``signoff run signoff/adc.toml``); the single runs are ``signoff sim signoff/adc.toml BENCH --corner CORNER`` runs of the same day, named in the design notes.
+Figures without a named single run come from a local run of ``signoff run signoff/adc.toml`` on 2026-12-25 on the design of commit 34fd839, whose whole-ADC benches simulate the extracted integrator core. The single runs are ``signoff sim signoff/adc.toml BENCH --corner CORNER`` runs named in the design notes. The noise at ff_hot comes from a single noise run of the previous session on the same OTA, CMFB and comparator.
 
 Curves
 ------

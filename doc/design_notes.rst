@@ -181,7 +181,7 @@ The array channel now has an AVSS shield between the nodes of each pair, tied to
 Crossings
 ---------
 
-``make crossings`` runs each block's shortest bench at the crossings of the specification's ranges through ``mk/crossings.toml`` and writes ``build/crossings/summary.txt``. Its one run on 2026-12-24 (on the extracted core, before the share switch's boost moved to VCM) gave:
+``make crossings`` runs each block's shortest bench at the crossings of the specification's ranges through ``mk/crossings.toml`` and writes ``build/crossings/summary.txt``. ota_loop and adc_pd simulate the extracted core there. Its run of 2026-12-25 on the shielded core that commit 34fd839 holds, with the machine shared with other runs, gave:
 
 .. list-table::
    :header-rows: 1
@@ -191,58 +191,69 @@ Crossings
      - noise total, comparator, fraction
      - adc_pd
      - sw_boot terminal, gate-body
+     - bias_start settling, VCMI
    * - ss, 1.08 V, 105 C, wcs
-     - 76.9 dB, 78.6, 62.7 deg
-     - 261.9, 47.1 uV, 0.030
-     - 
+     - 76.89 dB, 79.11, 60.28 deg
+     - 258.6, 47.1 uV, 0.0407
+     -
      - 1.154, 1.902 V
+     - 0.5744 us, 194.2 mV
    * - ff, 1.32 V, -40 C, bcs
-     - 85.9 dB, 76.6, 55.5 deg
-     - 
-     - 
+     - 85.84 dB, 77.02, 54.25 deg
+     -
+     -
      - 1.368, 2.082 V
+     - 0.3571 us, 202 mV
    * - ff, 1.08 V, 105 C, bcs
-     - no operating point in 30 min
-     - 288.2, 64.4 uV, 0.035
-     - 5.128 uA
+     - no figure in 30 min
+     - 286.6, 64.44 uV, 0.0425
+     - 1.636 uA
      - 1.119, 1.856 V
+     - 0.5152 us, 204.9 mV
    * - tt, AVDD 1.32 V, DVDD 1.08 V
-     - 82.8 dB, 77.7, 60.2 deg
-     - 
-     - 
+     - 82.83 dB, 78.18, 57.48 deg
+     -
+     -
      - 1.345, 2.091 V
+     - 0.4866 us, 199.1 mV
    * - tt, AVDD 1.08 V, DVDD 1.32 V
-     - 79.5 dB, 77.8, 59.4 deg
-     - 
-     - 
+     - 79.45 dB, 78.08, 58.2 deg
+     -
+     -
      - 1.392, 1.895 V
+     - 0.5208 us, 195.3 mV
    * - ff, 105 C, AVDD 1.32 V, DVDD 1.08 V
-     - stopped after 16.5 min
-     - 290.2, 63.4 uV, 0.034
-     - 5.480 uA
+     - 79.16 dB, 78.46, 56.35 deg
+     - 288.5, 63.44 uV, 0.0425
+     - 1.849 uA
      - 1.343, 2.035 V
+     - 0.4395 us, 210.9 mV
    * - ff, 105 C, AVDD 1.08 V, DVDD 1.32 V
-     - stopped after 16.5 min
-     - 290.8, 65.8 uV, 0.035
-     - 5.128 uA
+     - no figure in 30 min
+     - 289.1, 65.84 uV, 0.0425
+     - 1.636 uA
      - 1.362, 1.859 V
-   * - ss, -40 C, bcs
-     - stopped after 11.5 min
-     - 
-     - 
+     - 0.5149 us, 204.9 mV
+   * - ss, -40 C, AVDD 1.08 V, DVDD 1.32 V
+     -
+     -
+     -
+     - 1.474, 1.92 V
+     -
+   * - ss, 1.08 V, -40 C, bcs passives
+     - 80.45 dB, 77.6, 54.11 deg
+     -
+     -
      - 1.178, 1.905 V
-   * - ff, 105 C, 1.32 V, wcs
-     - stopped after 11.5 min
-     - 268.3, 58.7 uV, 0.031
-     - 5.478 uA
+     - 0.4392 us, 195.8 mV
+   * - ff, 1.32 V, 105 C, wcs passives
+     - 79.92 dB, 79.24, 61.04 deg
+     - 265.9, 58.66 uV, 0.041
+     - 1.824 uA
      - 1.364, 2.077 V
-   * - ss, -40 C, DVDD 1.32 V
-     - 
-     - 
-     - 
-     - 1.474, 1.920 V
+     - 0.4708 us, 203.6 mV
 
-bias_start settled within 0.36 to 0.51 us everywhere. The noise row holds at every 105 C crossing. The misses stand in the pending list: the power-down current at the ff 105 C crossings, the loop bench's operating point at five crossings and the switch stress.
+bias_start settles within 0.36 to 0.57 us at every crossing, and the noise row and the power-down current hold at every crossing where they were run. The CMFB's phase margin falls just under 55 deg at ff with 1.32 V at -40 C (54.25 deg) and at ss -40 C with bcs passives (54.11 deg), where the fast CMFB loop meets the least load. The loop bench found no figure within its 30 minutes at ff 105 C with 1.08 V and with DVDD alone at 1.32 V, where Newton's method from the settled levels failed and each ac analysis fell back to a 20 us transient. The switch stress is above the kit's ratings at most crossings, as it is at the corners. These misses stand in the pending list.
 
 OTA common mode latched low in three mismatch samples
 ----------------------------------------------------
@@ -269,42 +280,40 @@ Noise bench details met on the way
 Run times
 ---------
 
-The clean-clone CI run of commit 041270f on 2026-12-24 took about 62 minutes of wall time on 8 cores, against the 30 minutes aimed at: 55 s of tests, then the two configurations side by side. ``signoff/adc.toml`` spent 3160 s in its rows, most of it in adc_wake (up to three whole-ADC transients a corner) and adc_dc, and ``signoff/integrator.toml`` waited on ota_loop runs of the extracted core that ran into their 30 minute limit. Both ended in SIGNOFF OPEN. The table below is from the earlier whole run on the first transistor circuit and has not been measured again bench by bench.
-
-The time of each bench, from the whole sign-off run of ``signoff run signoff/adc.toml -j 6`` on 2026-12-24 (single-threaded ngspice, so each run's wall time is its CPU time, read from the times of its files):
+The whole-ADC benches simulate the extracted core, which roughly doubles their time, and a run that stalls on the VCMI reference's pnp is repeated at reltol 1e-4, which doubles it again. The wall times below come from the local run of ``signoff run signoff/adc.toml -j 5`` on 2026-12-25, read from the times of each run's files. Every ngspice run is single-threaded, but the machine also carried ``make crossings`` and other simulations, so each figure is an upper bound of the run's CPU time. The crossing runs' CPU times, measured with GNU time, are in ``build/crossings/summary.txt``.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - CPU seconds
+     - Seconds
      - What one run simulates
    * - adc_dc
-     - 695 at tt, 615 at ss_cold, 748 at ff_hot
-     - wake-up wait and ten conversions (22.6 us), about 62 s a conversion at tt
+     - 4497 at tt and 4965 at ff_hot (each stalled and repeated), 2195 at ss_cold
+     - wake-up wait and ten conversions (22.6 us)
    * - adc_wake
-     - 686 at tt, 624 at ss_cold, 812 at ff_hot
-     - wake-up wait and ten conversions with a 3 mV OTA offset (22.4 us)
+     - 2550 at tt, 2440 at ss_cold, 1774 at ff_hot
+     - wake-up wait and six conversions, then up to three runs of one conversion from the fixed point of CS
    * - adc_offset
-     - 96 to 124 a sample, ten samples at tt
+     - 217 to 248 a sample, ten samples at tt
      - wake-up wait and one conversion, one mismatch sample
    * - adc_pd
-     - 26 (ff_hot, its only corner)
+     - 64 (ff_hot, its only corner)
      - 3 us in power-down
    * - ota_loop
-     - 18 to 28
-     - AC loop gains in four configurations
+     - 157 at ff_hot, 231 at ss_cold, 530 at tt
+     - AC loop gains in four configurations, each first settled by a transient
    * - ota_offset
-     - 31 to 41 a sample, 30 samples at tt
+     - 185 to 503 a sample, 30 samples at tt
      - the autozero loop over 6.4 us, one mismatch sample
    * - noise
-     - 35 to 40
+     - 75 to 106 CPU seconds at the crossings
      - the .noise runs of every event at 105 C
    * - bias_start
-     - 4 to 7
+     - 6 to 8 CPU seconds at the crossings
      - release, supply ramp and PD pulse
    * - sw_boot
-     - 12
-     - not run by the sign-off, since no row uses it; run by ``make sw_boot`` and the tests
+     - 11 to 14 CPU seconds at the crossings
+     - the switch stress, run by ``make sw_boot`` and the tests
 
-The spec check took 1090 s of wall time and the planted fault 34 s, so the whole sign-off took about 19 minutes of wall time and 108 CPU minutes on 6 of the machine's 8 cores.
+The adc_dc runs at tt and ff_hot set the wall time of the sign-off, about 80 minutes with their repeats, against the 30 minutes aimed at. The clean-clone CI run of commit 041270f on 2026-12-24, before the whole-ADC benches took the extracted core, took about 62 minutes.

@@ -131,7 +131,7 @@ The first transistor circuit was read as a designer would at a design review: it
    * - F1
      - The noise row was missed by a factor of two: 615 uV at ff_hot and 105 C against 300 uV, with the OTA's shares (integration 378, output at the strobe 343, autozero residual 262 uV) over the switches' 196 and the comparator's 105 uV.
      - Fatal
-     - Three recorded attempts (design notes, "Noise row"): CS of 15 pF a side, an RC filter in front of the comparator, 5 pF Miller capacitors with a 225 uA first stage, and 2.65 pF comparator integration capacitors. The estimate is now 293 uV at ff_hot, 275 at tt and 261 at ss_cold.
+     - Three recorded attempts (design notes, "Noise row"): CS of 15 pF a side, an RC filter in front of the comparator, 5 pF Miller capacitors with a 225 uA first stage, and 2.65 pF comparator integration capacitors. The estimate is now 291 uV at ff_hot and 259 at ss_cold, and 287 to 289 uV at the ff 105 C crossings.
      - The noise bench at every corner at 105 C (exists), ota_loop for the margins (exists, with the integrator and bias cells), adc_dc at ss_cold for the slower loop (exists).
    * - F2
      - The averaging fraction was 0.19, not the planned 1/8, because the auxiliary gate and the switches add 0.24 pF to CA.

@@ -13,7 +13,7 @@ DEMO_LOG := $(DEMO_OUT)/spec/demo/tt/command.log
 # and the last run's folder goes first so that its log is not shown again.
 demo: all
 	@rm -rf $(DEMO_OUT) && mkdir -p $(DEMO_OUT)
-	@echo "demo: simulating the whole ADC at tt on two cores, 4 to 9 minutes"
+	@echo "demo: simulating the whole ADC with the extracted core at tt on two cores, 8 to 18 minutes"
 	@signoff sim mk/benches.toml demo --corner tt -j 2 --out $(DEMO_OUT) > $(DEMO_OUT).txt 2>&1 & pid=$$!; \
 	tail -n +1 -F --pid=$$pid $(DEMO_LOG) 2> /dev/null; \
 	wait $$pid; status=$$?; \

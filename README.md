@@ -20,31 +20,31 @@ boxwood-sar is a 10-bit, 500 kS/s successive-approximation ADC for an industrial
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 2ba8ad4 on 2026-12-24 (`signoff run signoff/adc.toml` and `signoff run signoff/integrator.toml`, both ending in SIGNOFF FAIL because of rows that the pending list did not cover then), except where a row names a single-bench `signoff sim` run. The whole-ADC benches simulate the integrator's schematic, which carries no wire-load estimates now that the core is drawn; the drawn core is judged on its extracted netlist in `signoff/integrator.toml`. Each CI run prints every figure again, and `build/signoff/*/spec/table.md` keeps them. Rows that are not met and parts that are not built yet are listed in `signoff/pending`. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, ss devices, wcs passives) and ff_hot (1.32 V, 105 C, ff devices, bcs passives).
+The figures below come from a local run of `signoff run signoff/adc.toml -j 5` on 2026-12-25 on the design of commit 34fd839 (the extracted core in every whole-ADC bench), and from `signoff run signoff/integrator.toml` on the same core, except where a row names a single-bench `signoff sim` run. Each CI run prints every figure again, and `build/signoff/*/spec/table.md` keeps them. Rows that are not met and parts that are not built yet are listed in `signoff/pending`. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, ss devices, wcs passives) and ff_hot (1.32 V, 105 C, ff devices, bcs passives).
 
 | Row | Specification | Result | Source, configuration, bench and corner |
 |---|---|---|---|
-| Linearity at typical | at most 1.5 LSB | 0.667 LSB | schematic, adc, adc_dc, tt |
-| Linearity at every corner | at most 3 LSB | 0.667 LSB | schematic, adc, adc_dc, worst at tt |
-| Raw gain error | reported | -0.61 to +0.13 % | schematic, adc, adc_dc |
-| Noise, kT/C and comparator, at 105 C | at most 300 uV | 262 to 293 uV | schematic, adc, noise, worst at ff_hot |
-| Comparator noise at 105 C | at most 200 uV | 64.5 uV | schematic, adc, noise, ff_hot |
-| Averaging fraction of the autozero (project row) | at most 1/16 | 0.030 to 0.034 | schematic, adc, noise |
-| OTA DC gain, loaded | at least 66 dB | 81.2 dB (tt), 79.3 dB (ff_hot); ss_cold not measured | schematic, single runs of adc, ota_loop |
-| Differential phase margin | at least 55 deg | 78.8 deg (tt), 77.4 deg (ff_hot); ss_cold not measured | schematic, single runs of adc, ota_loop |
-| CMFB phase margin | at least 55 deg | 70.5 deg (tt), 69.2 deg (ff_hot); ss_cold not measured | schematic, single runs of adc, ota_loop |
-| Differential phase margin of the drawn core | at least 55 deg | 80.5 deg (tt), 82.6 deg (ff_hot) in integrate; ss_cold timed out | extracted core, integrator, ota_loop |
-| Halving ratio of C1 and C2 (project row, stretch) | 0.1 % target | 0.073 % (tt), 0.104 % and 0.115 % at the other corners | extracted core, integrator, halving |
-| Analog power at 500 kS/s | at most 700 uW | 652.8 uW | schematic, adc, adc_wake, tt |
-| Analog current in power-down | at most 5 uA | **5.46 uA, not met** | schematic, adc, adc_pd, ff_hot |
-| First code after wake-up against the settled code | at most 2 LSB | **7 LSB, not met** | extracted core, single run of adc, adc_wake, tt; the CI run gave no figure at ss_cold |
-| Wake-up to the first valid code | at most 5 us | 4.26 us | extracted core, single run of adc, adc_wake, tt |
-| OTA offset after autozero, 3 sigma of 30 | within 0.5 mV | **2.76 mV, not met** (27 samples within 0.02 mV, 3 with the bias collapsed) | schematic, adc, ota_offset, tt |
-| Whole-ADC offset after autozero (stretch) | within 12 LSB | **-553 to +476 LSB, not met** | schematic, adc, adc_offset, tt, 10 samples |
-| Bias start-up to 1 % | at most 1.5 us | 0.63 us | schematic, adc, bias_start, ss_cold |
+| Linearity at typical | at most 1.5 LSB | 0.464 LSB | extracted core, adc, adc_dc, tt |
+| Linearity at every corner | at most 3 LSB | 0.464 to 0.929 LSB | extracted core, adc, adc_dc, worst at ff_hot |
+| Raw gain error | reported | -0.86 to +0.03 % | extracted core, adc, adc_dc |
+| Noise, kT/C and comparator, at 105 C | at most 300 uV | 258.6 uV at ss_cold, 291.3 uV at ff_hot | schematic of the OTA, CMFB, bias, filter and comparator, adc, noise (the bench holds no integrator) |
+| Comparator noise at 105 C | at most 200 uV | 47.1 to 64.5 uV | schematic, adc, noise |
+| Averaging fraction of the autozero (project row) | at most 1/16 | 0.041 to 0.043 | schematic, adc, noise |
+| OTA DC gain, loaded | at least 66 dB | 79.2 to 81.6 dB, worst at ff_hot | extracted core, adc, ota_loop |
+| Differential phase margin | at least 55 deg | 78.1 to 78.7 deg, worst at tt | extracted core, adc, ota_loop |
+| CMFB phase margin | at least 55 deg | 56.3 to 61.3 deg, worst at ff_hot | extracted core, adc, ota_loop |
+| Differential phase margin of the drawn core | at least 55 deg | 78.1, 78.7 and 78.4 deg at tt, ss_cold and ff_hot | extracted core with the bias, filter and comparator as schematics, integrator, ota_loop; the row stays open because those three cells have no layout |
+| Halving ratio of C1 and C2 (project row, stretch) | 0.1 % target | 0.077 % (tt), 0.156 % at ss_cold | extracted core, integrator, halving |
+| Analog power at 500 kS/s | at most 700 uW | 660.6 uW | extracted core, adc, adc_wake, tt |
+| Analog current in power-down | at most 5 uA | 1.82 uA | extracted core, adc, adc_pd, ff_hot |
+| First code after wake-up against the settled code | at most 2 LSB | **3 to 7 LSB, not met** (2 LSB at tt on the schematic) | extracted core, adc, adc_wake, worst at ss_cold |
+| Wake-up to the first valid code | at most 5 us | 4.26 us | extracted core, adc, adc_wake |
+| OTA offset after autozero, 3 sigma of 30 | within 0.5 mV | -0.037 to +0.036 mV on the schematic | schematic, single run of adc, ota_offset, tt |
+| Whole-ADC offset after autozero (stretch) | within 12 LSB | -0.5 to +0.5 LSB | extracted core, adc, adc_offset, tt, 10 samples |
+| Bias start-up to 1 % | at most 1.5 us | 0.36 to 0.57 us at the crossings | schematic, make crossings |
 | Model SNDR, model agreement, logic bench, flow | see the specification | not built yet | |
 
-The noise figures are estimates from .noise, because ngspice has no periodic noise analysis. The design notes record the three attempts that took the noise estimate from 615 to 293 uV at ff_hot, and what they cost.
+The noise figures are estimates from .noise, because ngspice has no periodic noise analysis. The noise at ff_hot comes from a single run of the noise bench on 2026-12-24 on the same OTA, CMFB and comparator. The design notes record the three attempts that took the noise estimate from 615 to 293 uV at ff_hot, and what they cost.
 
 ## Pins
 
@@ -67,7 +67,7 @@ PD is the only reset. Hold PD high while the supplies rise, and release it only 
 
 The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45 with XSPICE and Icarus co-simulation, xschem, Magic, KLayout's Python module (named by `$PYTHON_EXE`), Icarus Verilog, GNU make and Python 3. The IHP SG13G2 kit must be under `$PDK_ROOT`. Only a run of `signoff` that ends in `SIGNOFF PASS` is signed off.
 
-Convert four DC inputs at the typical corner and print each code as the simulation reaches it (two cores, about 4 minutes):
+Convert four DC inputs at the typical corner and print each code as the simulation reaches it (two cores). It simulates the extracted core, as the sign-off does, which takes about twice the 4 minutes that the schematic took:
 
 ```
 make demo
