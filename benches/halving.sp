@@ -26,7 +26,9 @@ xfilt outp outm filtp filtm 0 cmpfilter
 * phases: park, sample, reset C2, share C1 with C2
 * C1 samples VREFP (VREFM), C2 samples the input at VCM, C2 is reset to VCM
 * and VCMI, then the share leaves C1's and C2's nodes at VCM plus half of
-* C1's sampled step, so the ratio is read as in every bit cycle.
+* C1's sampled step. This is the first share of a conversion only. A coupling
+* between C1's and C2's nodes, which takes charge from the floating C1 while C2
+* is reset in later bit cycles, barely moves this ratio, and adc_dc judges it.
 vpark park 0 pwl(0 {dvdd} 100n {dvdd} {100n+tr} 0)
 vsmp s_smp 0 pwl(0 0 150n 0 {150n+tr} {dvdd} 500n {dvdd} {500n+tr} 0)
 vrv s_rv 0 {dvdd}

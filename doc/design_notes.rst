@@ -172,9 +172,9 @@ CS then moves by only 0.25 mV a conversion, too little for the fit to resolve it
 Whole-ADC benches on the extracted core
 ---------------------------------------
 
-With the integrator's layout key in ``signoff/adc.toml`` the whole-ADC benches simulate the extracted core (about 1000 devices and 2800 wiring capacitors) and take about twice their schematic time: ``adc_dc`` at tt ran 25 minutes against 13, and ``adc_wake`` about 33 minutes against 17 for its first run. ``adc_dc`` at tt on the extracted core (``signoff sim`` of a configuration that adds the layout key, 2026-12-25) gave codes of 32, 169, 304, 446, 573, 716, 857 and 1006 against 30, 167, 305, 442, 581, 718, 856 and 993 on the schematic, an INL of 9.05 LSB against 0.667. The step across midscale is 127 codes instead of 139, and the top code is 13 LSB high. Single conversions of the extracted core with chosen couplings grounded in a copy of its netlist showed the cause. The trunks of N1 and N2 (and of N3 and N4) ran side by side in the array channel, with about 100 fF and 126 fF between them. When C1 samples VREFP, N2 still holds the input, so the sampled reference and every later share moved with the input (steps of 255, 125 and 61 mV at +490 mV against 260, 130 and 65 on the schematic). Grounding those two couplings alone brought the steps back to within 0.1 % of the schematic's. The halving bench had not seen it, because it shares a fixed level. A smaller effect came from the right plates R2 and R4 beside the OTA outputs, which acts as extra feedback of opposite sign for the two polarities.
+With the integrator's layout key in ``signoff/adc.toml`` the whole-ADC benches simulate the extracted core (about 1000 devices and 2800 wiring capacitors) and take about twice their schematic time: ``adc_dc`` at tt ran 25 minutes against 13, and ``adc_wake`` about 33 minutes against 17 for its first run. ``adc_dc`` at tt on the extracted core (``signoff sim`` of a configuration that adds the layout key, 2026-12-25) gave codes of 32, 169, 304, 446, 573, 716, 857 and 1006 against 30, 167, 305, 442, 581, 718, 856 and 993 on the schematic, an INL of 9.05 LSB against 0.667. The step across midscale is 127 codes instead of 139, and the top code is 13 LSB high. Single conversions of the extracted core with chosen couplings grounded in a copy of its netlist showed the cause. The trunks of N1 and N2 (and of N3 and N4) ran side by side in the array channel, with about 100 fF and 126 fF between them. When C1 samples VREFP, N2 still holds the input, so the sampled reference and every later share moved with the input (steps of 255, 125 and 61 mV at +490 mV against 260, 130 and 65 on the schematic). Grounding those two couplings alone brought the steps back to within 0.1 % of the schematic's. The halving bench had not seen it (0.49963 before the fix, 0.49961 after), because it reads only the first share of a conversion, with the input at VCM, while the coupling acts through the input at the first share and through the floating N1 while C2 is reset in later bit cycles, where every step ratio fell to about 0.490. A smaller effect came from the right plates R2 and R4 beside the OTA outputs, which acts as extra feedback of opposite sign for the two polarities.
 
-The array channel now has an AVSS shield between the nodes of each pair, tied to every ground stub that crosses it, and the channels of the right column and the spine keep a quiet trunk between the nodes and keep R2 and R4 away from the outputs. Each pair keeps about 6 fF, most of it inside the sharing switch. A single conversion at +490 mV then gave steps of 258.6, 129.2 and 64.6 mV, and ``adc_dc`` at ss_cold on this core gave an INL of 0.583 LSB (local sign-off run of 2026-12-25, ``signoff run signoff/adc.toml``).
+The array channel now has an AVSS shield between the nodes of each pair, tied to every ground stub that crosses it, and the channels of the right column and the spine keep a quiet trunk between the nodes and keep R2 and R4 away from the outputs. Each pair keeps about 6 fF, most of it inside the sharing switch. A single conversion at +490 mV then gave steps of 258.6, 129.2 and 64.6 mV, and ``adc_dc`` on this core gave an INL of 0.464 LSB at tt, 0.583 at ss_cold and 0.929 at ff_hot (local sign-off run of 2026-12-25, ``signoff run signoff/adc.toml``). In the same run ``ota_offset`` on the extracted core gave a residual offset of -0.082 mV with a sigma of 0.010 mV over the 23 samples that finished before the run was stopped, so the drawn core adds a systematic -0.08 mV that stays well within 0.5 mV.
 
 ``adc_pd`` found the bootstrapped switches by their ``sw_boot`` instances, which the flat extracted core does not have, and stopped. It now takes the switches and their sides from the integrator's schematic, which the core matched in LVS, and probes each gate on its flat net (``xsin_p_gate`` for ``xsin_p/gate``), and it stops if the simulated core lacks a net. The fault patch of the OTA's power-down switch, applied to a copy, raised the AVDD current in power-down at ff_hot from 1.83 to 6.33 uA on the schematic (``signoff sim signoff/adc.toml adc_pd --corner ff_hot`` in the patched copy, 2026-12-25), so pd_current catches it.
 

@@ -107,7 +107,7 @@ Findings of the second review
      - No run checks or simulates the extracted integrator core, so a routing imbalance between the two charge-sharing nodes goes unseen.
      - Serious
      - A configuration of kind analog for the drawn core with DRC, LVS, the OTA benches on the extracted netlist and ``adc_dc`` with the extracted core. C1's and C2's nodes are routed alike, and the share switch's boost tracks VCM so that it takes no charge from the shared nodes.
-     - ``signoff/integrator.toml`` (exists): DRC, LVS, ota_pm_drawn and the halving bench on the extracted core, which gave a differential ratio of 0.49963 at tt (0.073 % low; 0.42 % low before the share switch's boost was moved to VCM). Every whole-ADC bench of ``signoff/adc.toml`` now simulates the extracted core. ``adc_dc`` on it gave an INL of 9.05 LSB at tt against 0.667 on the schematic, so the linearity rows of the extracted core stand in the pending list.
+     - ``signoff/integrator.toml`` (exists): DRC, LVS, ota_pm_drawn and the halving bench on the extracted core, which gave a differential ratio of 0.49963 at tt (0.073 % low; 0.42 % low before the share switch's boost was moved to VCM). Every whole-ADC bench of ``signoff/adc.toml`` now simulates the extracted core. ``adc_dc`` on it first gave an INL of 9.05 LSB at tt, from about 100 fF between the trunks of each charge-sharing pair, which the halving bench does not see. With AVSS shields between the trunks it gives 0.464 to 0.929 LSB over the corners (design notes).
    * - S4
      - A user who ties PD low at power-up gets no reset, so READY and the first autozero are undefined.
      - Serious
