@@ -176,7 +176,7 @@ With the integrator's layout key in ``signoff/adc.toml`` the whole-ADC benches s
 
 The array channel now has an AVSS shield between the nodes of each pair, tied to every ground stub that crosses it, and the channels of the right column and the spine keep a quiet trunk between the nodes and keep R2 and R4 away from the outputs. Each pair keeps about 6 fF, most of it inside the sharing switch. A single conversion at +490 mV then gave steps of 258.6, 129.2 and 64.6 mV, and ``adc_dc`` on this core gave an INL of 0.464 LSB at tt, 0.583 at ss_cold and 0.929 at ff_hot (local sign-off run of 2026-12-25, ``signoff run signoff/adc.toml``). In the same run ``ota_offset`` on the extracted core gave a residual offset of -0.082 mV with a sigma of 0.010 mV over the 23 samples that finished before the run was stopped, so the drawn core adds a systematic -0.08 mV that stays well within 0.5 mV.
 
-``adc_pd`` found the bootstrapped switches by their ``sw_boot`` instances, which the flat extracted core does not have, and stopped. It now takes the switches and their sides from the integrator's schematic, which the core matched in LVS, and probes each gate on its flat net (``xsin_p_gate`` for ``xsin_p/gate``), and it stops if the simulated core lacks a net. The fault patch of the OTA's power-down switch, applied to a copy, raised the AVDD current in power-down at ff_hot from 1.83 to 6.33 uA on the schematic (``signoff sim signoff/adc.toml adc_pd --corner ff_hot`` in the patched copy, 2026-12-25), so pd_current catches it.
+``adc_pd`` found the bootstrapped switches by their ``sw_boot`` instances, which the flat extracted core does not have, and stopped. It now takes the switches and their sides from the integrator's schematic, which the core matched in LVS, and probes each gate on its flat net (``xsin_p_gate`` for ``xsin_p/gate``), and it stops if the simulated core lacks a net. The fault patch of the OTA's power-down switch, applied to a copy, raised the AVDD current in power-down at ff_hot from 1.83 to 6.33 uA on the schematic (``signoff sim signoff/adc.toml adc_pd --corner ff_hot`` in the patched copy, 2026-12-25), so pd_current catches it on the schematic. With the extracted core in every whole-ADC bench the patch no longer reaches the simulated circuit, because the OTA in the core is drawn by ``layout/integrator.tcl``. In the clean-clone CI run of commit 421a0c0 the patched copy's extraction could not take the schematic's net names, since the layout no longer matched the patched schematic, and adc_pd stopped on the missing gate nets, so the fault was not caught. It stands in the pending list as a listed miss until the slip is planted in the layout script.
 
 Crossings
 ---------
