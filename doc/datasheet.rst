@@ -112,7 +112,7 @@ Each figure names whether it comes from the schematic or the extracted integrato
      - 0.36 to 0.57 us at the crossings
      - schematic, make crossings
 
-Figures without a named single run come from a local run of ``signoff run signoff/adc.toml`` on 2026-12-25 on the design of commit 34fd839, whose whole-ADC benches simulate the extracted integrator core. The single runs are ``signoff sim signoff/adc.toml BENCH --corner CORNER`` runs named in the design notes. The noise at ff_hot comes from a single noise run of the previous session on the same OTA, CMFB and comparator.
+Figures without a named single run come from a local run of ``signoff run signoff/adc.toml`` on 2026-12-25 on the design of commit 34fd839, whose whole-ADC benches simulate the extracted integrator core. The single runs are ``signoff sim signoff/adc.toml BENCH --corner CORNER`` runs named in the design notes. The noise at ff_hot comes from ``signoff sim signoff/adc.toml noise --corner ff_hot`` and the OTA offset from ``signoff sim signoff/adc.toml ota_offset --corner tt --samples 30``, both of 2026-12-25 on the same OTA, CMFB and comparator.
 
 Curves
 ------

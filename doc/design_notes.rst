@@ -148,7 +148,7 @@ Loop bench operating point at ss_cold
 
 Holding the integrator and the bias cells, the loop bench found no Newton operating point at ss_cold. The bias cell alone converges and so does the core with ideal bias currents, but not both together, and an on bootstrapped switch has no DC state at all, because its boost capacitor floats. Each boost capacitor is now tied through 10 Mohm to AVDD, as it is charged, and the holding resistors were lowered (100 kohm on the summing nodes, 10 Mohm across CINT, 1 Mohm on the plates). That let ngspice's transient fallback settle (``.option optran``), but only at tt and ff_hot within the time-out; at ss_cold the fallback stopped on the VCMI reference's pnp in the autozero configuration, and the rows stood unmeasured there.
 
-The bench now settles each configuration by a transient operating point first (``optran`` of 20 us in the control section), hands the settled levels of the bias cell, the bias lines, the ports, the summing nodes and the OTA's and CMFB's inner nodes back as ``.nodeset`` guesses, reloads the circuit and solves it by Newton's method from them, with the transient fallback switched off. Nodesets are released before Newton converges, so they choose the start, not the answer. On the extracted core the sign-off renames the inner nodes to the flat netlist's names; a first cut that guessed only the nodes outside the OTA and CMFB found no operating point in the autozero configuration of the extracted core at tt, so the inner nodes stay, and a node that the netlist lacks stops the bench. With this, ota_loop runs at ss_cold on the schematic (81.5 dB, 79.5 and 67.8 deg, ``signoff sim signoff/adc.toml ota_loop --corner ss_cold``, 2026-12-25) and on the extracted core (78.7 deg, the same command on ``signoff/integrator.toml``), in about 1.5 minutes at ss_cold and 3 minutes at ff_hot on the extracted core, where one run had taken up to 30 minutes before.
+The bench now settles each configuration by a transient operating point first (``optran`` of 20 us in the control section), hands the settled levels of the bias cell, the bias lines, the ports, the summing nodes and the OTA's and CMFB's inner nodes back as ``.nodeset`` guesses, reloads the circuit and solves it by Newton's method from them, with the transient behind gmin and source stepping as the last resort. A first cut that switched the transient off found no operating point in the autozero configuration of the extracted core at ff 105 C with 1.08 V, where Newton's method from the settled levels failed, so the transient came back there; each ac analysis then repeats it, which is slow but gives the figures. Nodesets are released before Newton converges, so they choose the start, not the answer. On the extracted core the sign-off renames the inner nodes to the flat netlist's names; a first cut that guessed only the nodes outside the OTA and CMFB found no operating point in the autozero configuration of the extracted core at tt, so the inner nodes stay, and a node that the netlist lacks stops the bench. With this, ota_loop runs at ss_cold on the schematic (81.5 dB, 79.5 and 67.8 deg, ``signoff sim signoff/adc.toml ota_loop --corner ss_cold``, 2026-12-25) and on the extracted core (78.7 deg, the same command on ``signoff/integrator.toml``), in about 1.5 minutes at ss_cold and 3 minutes at ff_hot on the extracted core, where one run had taken up to 30 minutes before.
 
 VCMI reference's pnp stalled the whole-ADC runs
 -----------------------------------------------
@@ -167,7 +167,7 @@ Wake-up error after the larger CS
 
 With CS at 15 pF a side the averaged correction relaxes over about 20 conversions, so ``adc_wake`` fits CS's change per conversion, presets CS to the fixed point in a second run and takes the settled code there. At tt on the extracted core the first autozero after power-down wrote CS near -354 mV, while the averaged autozero settled near -90 mV, and the first code was 967 against a settled 960 (8 LSB apart on the schematic, 958 against 950). The auxiliary pair could null only 3.7 mV at tt against the bench's 3 mV offset, so it worked near the end of its range, where a small error of the first stage's current needs a large change of CS. With the autozero's range widened to 6.4 mV (see "Autozero range below the wake-up bench's offset") the first autozero writes CS within 7 mV of the averaged fixed point.
 
-CS then moves by only 0.25 mV a conversion, too little for the fit to resolve its fraction from six conversions, and the bench stopped. It now extrapolates the last step with a guessed fraction of 0.04 where every step is below 1 mV, and the preset runs measure the fraction between two points, as before. At tt on the schematic (``signoff sim signoff/adc.toml adc_wake --corner tt``, 2026-12-25) the first autozero left CS at -82.6 mV, the preset runs measured fractions of 0.040 and 0.039 and found the fixed point at -75.8 mV, and the first code was 954 against a settled 952, which meets the 2 LSB row with no margin. The code moves by about half an LSB for each mV of CS, because the residual offset is added about eleven times in a conversion. The remaining 7 mV is the charge that the autozero switches leave on CA alone in the averaged autozero and on CA and CS together in the first one.
+CS then moves by only 0.25 mV a conversion, too little for the fit to resolve its fraction from six conversions, and the bench stopped. It now extrapolates the last step with a guessed fraction of 0.04 where every step is below 1 mV, and the preset runs measure the fraction between two points, as before. At tt on the schematic (``signoff sim signoff/adc.toml adc_wake --corner tt``, 2026-12-25) the first autozero left CS at -82.6 mV, the preset runs measured fractions of 0.040 and 0.039 and found the fixed point at -75.8 mV, and the first code was 954 against a settled 952, which meets the 2 LSB row with no margin. The code moves by about half an LSB for each mV of CS, because the residual offset is added about eleven times in a conversion. The remaining 7 mV is the charge that the autozero switches leave on CA alone in the averaged autozero and on CA and CS together in the first one. On the extracted core the row is missed (5, 7 and 3 LSB at tt, ss_cold and ff_hot in the local sign-off run of 2026-12-25): the first autozero leaves CS 13 mV (tt) and 29 mV (ss_cold) from the averaged fixed point, and the preset runs measured a fraction of 0.062 to 0.065 a conversion against 0.04 on the schematic, which suggests that the drawn core adds capacitance on the CA side. No fix is built, and the row stays in the pending list.
 
 Whole-ADC benches on the extracted core
 ---------------------------------------

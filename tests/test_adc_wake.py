@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 import adcmeas
+from conftest import geometric
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "adc_wake"
@@ -37,13 +38,6 @@ def test_lopsided_missing_or_absent_netlist_fails():
         adc_wake.offset_alters(CASES / "no_integrator.spice")
     with pytest.raises(OSError):
         adc_wake.offset_alters(CASES / "absent.spice")
-
-
-def geometric(start, fixed, fraction, count):
-    values = [start]
-    for _ in range(count - 1):
-        values.append(values[-1] - fraction * (values[-1] - fixed))
-    return values
 
 
 def test_resolved_relaxation_is_fitted():

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 import adcmeas
+from conftest import geometric
 
 POINTS = [-0.49, -0.35, -0.21, -0.07, 0.07, 0.21, 0.35, 0.49]
 
@@ -108,13 +109,6 @@ def test_missing_or_garbled_waveform_file_fails(tmp_path):
     short.write_text("0 1 0 2\n1e-9 1 1e-9 2\n")
     with pytest.raises(adcmeas.MeasurementError):
         adcmeas.read_columns(short, ["a", "b", "c"])
-
-
-def geometric(start, fixed, fraction, count):
-    values = [start]
-    for _ in range(count - 1):
-        values.append(values[-1] - fraction * (values[-1] - fixed))
-    return values
 
 
 def test_relaxation_from_above_gives_its_fixed_point_and_fraction():

@@ -44,7 +44,7 @@ The figures below come from a local run of `signoff run signoff/adc.toml -j 5` o
 | Bias start-up to 1 % | at most 1.5 us | 0.36 to 0.57 us at the crossings | schematic, make crossings |
 | Model SNDR, model agreement, logic bench, flow | see the specification | not built yet | |
 
-The noise figures are estimates from .noise, because ngspice has no periodic noise analysis. The noise at ff_hot comes from a single run of the noise bench on 2026-12-24 on the same OTA, CMFB and comparator. The design notes record the three attempts that took the noise estimate from 615 to 293 uV at ff_hot, and what they cost.
+The noise figures are estimates from .noise, because ngspice has no periodic noise analysis. The noise at ff_hot comes from a single run on the same OTA, CMFB and comparator (`signoff sim signoff/adc.toml noise --corner ff_hot`, 2026-12-25), and the OTA offset from `signoff sim signoff/adc.toml ota_offset --corner tt --samples 30` of the same day, before the whole-ADC configuration took the extracted core. The design notes record the three attempts that took the noise estimate from 615 to 293 uV at ff_hot, and what they cost.
 
 ## Pins
 
