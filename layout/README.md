@@ -1,6 +1,6 @@
 # Integrator core layout
 
-The integrator core is drawn by one Magic script, `layout/integrator.tcl`. Every device comes from the kit's own Magic generators (the `sg13g2::` procedures), and the script places each one and draws each wire itself. No router is used.
+The integrator core is drawn by one Magic script, `layout/integrator.tcl`, with the drawing procedures that it shares with the other layout scripts in `layout/blocks.tcl`. Every device comes from the kit's own Magic generators (the `sg13g2::` procedures), and the script places each one and draws each wire itself. No router is used.
 
 ## Floorplan
 
@@ -26,7 +26,7 @@ The right plates R2 and R4 are kept away from the OTA outputs (OM and OP) in eve
 
 ## Building and checking
 
-You build the GDS with `make layout`, which runs Magic in batch and then `tools/gds_fixup.py`. Magic leaves pSD (on some resistors), nSD (on rhigh) and EXTBlock (111/0) out of its GDS, so the fix-up adds them over the poly of every rppd and rhigh cell. The result is `build/gds/integrator.gds`, and the cells and the log stay in `build/layout`. `make layout_png` draws `doc/plots/integrator_layout.png`.
+You build the GDS with `make layout`, which runs Magic in batch and then `tools/gds_fixup.py`. Magic leaves pSD (on some resistors), nSD (on rhigh) and EXTBlock (111/0) out of its GDS, so the fix-up adds them over the poly of every rppd and rhigh cell. The result is `build/gds/integrator.gds`, and the cells and the log stay in `build/layout/integrator`. `make layout_png` draws `doc/plots/integrator_layout.png`.
 
 You check the layout with `signoff run signoff/integrator.toml --only drc,lvs` and extract it with `signoff extract signoff/integrator.toml integrator`. The ota, cmfb and sw_boot cells are listed there with no layout, for their subcircuits only.
 
