@@ -17,9 +17,9 @@ export PYTHON_EXE
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl test signoff clean venv
+.PHONY: all netlists rtl test signoff clean venv benches
 
-all: netlists rtl venv layout
+all: netlists rtl venv layout benches
 
 # Python packages of the benches and tests
 venv: $(VENV)/.installed
@@ -46,6 +46,13 @@ rtl: build/rtl/sar_logic.vvp
 build/rtl/sar_logic.vvp: rtl/sar_logic.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# loop deck of the drawn core alone
+benches: build/benches/ota_loop_core.sp
+
+build/benches/ota_loop_core.sp: benches/ota_loop.sp tools/core_deck.py
+	@mkdir -p build/benches
+	$(PYTHON) tools/core_deck.py $< $@
 
 # project tests
 test: all

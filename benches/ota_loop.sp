@@ -23,14 +23,30 @@ rvinp vinpsource vinp 50
 vvinm vinmsource 0 {vcmlevel}
 rvinm vinmsource vinm 50
 
-* bias cell and integrator core
+*> bias
+* bias cell
 xbias pd vcmi ibp_ota ibn_ota ibp_cmfb avddbias 0 bias
+*< bias
+*core: * bias currents and VCMI from ideal sources
+*core: * The levels are the bias cell's at the corner of each supply (bias_start at tt, ss_cold
+*core: * and ff_hot: 10.2, 6.7 and 16.7 uA, VCMI 197, 192 and 211 mV), scaled in the control section.
+*core: .param ibias_cell = {vdd < 1.14 ? 6.73u : (vdd > 1.26 ? 16.7u : 10.2u)}
+*core: .param vcmi_cell = {vdd < 1.14 ? 0.192 : (vdd > 1.26 ? 0.211 : 0.197)}
+*core: .param scale=1
+*core: iibp_ota ibp_ota 0 {ibias_cell*scale}
+*core: iibn_ota avddbias ibn_ota {ibias_cell*scale}
+*core: iibp_cmfb ibp_cmfb 0 {ibias_cell*scale}
+*core: vvcmi vcmi 0 {vcmi_cell}
+
+* integrator core
 xint vinp vinm vrefp vrefm vcm vcmi s_smp s_rv s_cm s_sh s_is s_ix s_sz s_ov s_oo s_az s_as s_ac park
 + ibp_ota ibn_ota ibp_cmfb outp outm fbp fbm avdd 0 integrator
 
 * comparator filter and comparator as the load on the joined outputs, held in reset
 xfilt fbp fbm filtp filtm 0 cmpfilter
+*> comparator
 xcmp filtm filtp 0 dec decb avdd 0 dvdd 0 comparator
+*< comparator
 
 * phase enables at DVDD or ground, set for each configuration from the control section
 es_smp s_smp 0 dvdd 0 0
@@ -142,27 +158,31 @@ vstimulusm stimulusm vcmi dc 0 ac 0
 .param guess49=0 guess50=0 guess51=0 guess52=0 guess53=0 guess54=0 guess55=0 guess56=0
 .param guess57=0
 .nodeset v(ibn_ota)={guess1} v(ibp_cmfb)={guess2} v(ibp_ota)={guess3} v(vcmi)={guess4}
-.nodeset v(xbias.dr)={guess5} v(xbias.e)={guess6} v(xbias.gc)={guess7} v(xbias.gn)={guess8}
-.nodeset v(xbias.gnc)={guess9} v(xbias.gp)={guess10} v(xbias.pdb)={guess11} v(xbias.s)={guess12}
-.nodeset v(xbias.sm)={guess13} v(xbias.vg)={guess14} v(xbias.vref)={guess15} v(xbias.xa)={guess16}
-.nodeset v(xbias.xb)={guess17} v(xbias.xd)={guess18} v(xbias.xfd)={guess19} v(xbias.xo1)={guess20}
-.nodeset v(xbias.xo2)={guess21} v(xbias.xo3)={guess22} v(xbias.xp)={guess23} v(xbias.xs)={guess24}
-.nodeset v(xbias.xsf)={guess25} v(xbias.yp)={guess26} v(xbias.zp)={guess27} v(fbm)={guess28}
-.nodeset v(fbp)={guess29} v(outm)={guess30} v(outp)={guess31} v(xint.gam)={guess32}
-.nodeset v(xint.gap)={guess33} v(xint.sm)={guess34} v(xint.sp)={guess35} v(xint.vcmfb)={guess36}
-.nodeset v(xint.xcmfb.biasn)={guess37} v(xint.xcmfb.mirror)={guess38} v(xint.xcmfb.sense)={guess39} v(xint.xcmfb.tail)={guess40}
-.nodeset v(xint.xota.absent)={guess41} v(xint.xota.auxtail)={guess42} v(xint.xota.cascn)={guess43} v(xint.xota.cascp)={guess44}
-.nodeset v(xint.xota.foldm)={guess45} v(xint.xota.foldp)={guess46} v(xint.xota.present)={guess47} v(xint.xota.refn)={guess48}
-.nodeset v(xint.xota.refp)={guess49} v(xint.xota.secondsource)={guess50} v(xint.xota.stagem)={guess51} v(xint.xota.stagep)={guess52}
-.nodeset v(xint.xota.tail)={guess53} v(xint.xota.topm)={guess54} v(xint.xota.topp)={guess55} v(xint.xota.zerom)={guess56}
-.nodeset v(xint.xota.zerop)={guess57}
+.nodeset v(fbm)={guess5} v(fbp)={guess6} v(outm)={guess7} v(outp)={guess8}
+.nodeset v(xint.gam)={guess9} v(xint.gap)={guess10} v(xint.sm)={guess11} v(xint.sp)={guess12}
+.nodeset v(xint.vcmfb)={guess13} v(xint.xcmfb.biasn)={guess14} v(xint.xcmfb.mirror)={guess15} v(xint.xcmfb.sense)={guess16}
+.nodeset v(xint.xcmfb.tail)={guess17} v(xint.xota.absent)={guess18} v(xint.xota.auxtail)={guess19} v(xint.xota.cascn)={guess20}
+.nodeset v(xint.xota.cascp)={guess21} v(xint.xota.foldm)={guess22} v(xint.xota.foldp)={guess23} v(xint.xota.present)={guess24}
+.nodeset v(xint.xota.refn)={guess25} v(xint.xota.refp)={guess26} v(xint.xota.secondsource)={guess27} v(xint.xota.stagem)={guess28}
+.nodeset v(xint.xota.stagep)={guess29} v(xint.xota.tail)={guess30} v(xint.xota.topm)={guess31} v(xint.xota.topp)={guess32}
+.nodeset v(xint.xota.zerom)={guess33} v(xint.xota.zerop)={guess34}
+*> bias
+.nodeset v(xbias.dr)={guess35} v(xbias.e)={guess36} v(xbias.gc)={guess37} v(xbias.gn)={guess38}
+.nodeset v(xbias.gnc)={guess39} v(xbias.gp)={guess40} v(xbias.pdb)={guess41} v(xbias.s)={guess42}
+.nodeset v(xbias.sm)={guess43} v(xbias.vg)={guess44} v(xbias.vref)={guess45} v(xbias.xa)={guess46}
+.nodeset v(xbias.xb)={guess47} v(xbias.xd)={guess48} v(xbias.xfd)={guess49} v(xbias.xo1)={guess50}
+.nodeset v(xbias.xo2)={guess51} v(xbias.xo3)={guess52} v(xbias.xp)={guess53} v(xbias.xs)={guess54}
+.nodeset v(xbias.xsf)={guess55} v(xbias.yp)={guess56} v(xbias.zp)={guess57}
+*< bias
 
+*> comparator
 * comparator in reset, with its NAND latch set one way
 * The latch is bistable and the tail node is held by leakage alone, so both are
 * given a level, or Newton can stop on the latch's metastable point.
 .nodeset v(dec)={dvdd} v(decb)=0 v(xcmp.z1)={dvdd} v(xcmp.z2)={dvdd} v(xcmp.y1)=0 v(xcmp.y2)=0
 .nodeset v(xcmp.x1)={vdd} v(xcmp.x2)={vdd} v(xcmp.a1)={vdd} v(xcmp.a2)={vdd} v(xcmp.t)={vcmlevel}
 .nodeset v(xcmp.xu1.net1)={dvdd/2} v(xcmp.xu2.net1)=0
+*< comparator
 
 .control
 set num_threads=1
@@ -171,190 +191,210 @@ set worst_cm_pm = 180
 set worst_gain = 200
 
 * nodes whose settled levels are handed to the Newton solve
-set guessed = ( ibn_ota ibp_cmfb ibp_ota vcmi xbias.dr xbias.e xbias.gc xbias.gn )
-set guessed = ( $guessed xbias.gnc xbias.gp xbias.pdb xbias.s xbias.sm xbias.vg xbias.vref xbias.xa )
-set guessed = ( $guessed xbias.xb xbias.xd xbias.xfd xbias.xo1 xbias.xo2 xbias.xo3 xbias.xp xbias.xs )
-set guessed = ( $guessed xbias.xsf xbias.yp xbias.zp fbm fbp outm outp xint.gam )
-set guessed = ( $guessed xint.gap xint.sm xint.sp xint.vcmfb xint.xcmfb.biasn xint.xcmfb.mirror xint.xcmfb.sense xint.xcmfb.tail )
-set guessed = ( $guessed xint.xota.absent xint.xota.auxtail xint.xota.cascn xint.xota.cascp xint.xota.foldm xint.xota.foldp xint.xota.present xint.xota.refn )
-set guessed = ( $guessed xint.xota.refp xint.xota.secondsource xint.xota.stagem xint.xota.stagep xint.xota.tail xint.xota.topm xint.xota.topp xint.xota.zerom )
-set guessed = ( $guessed xint.xota.zerop )
+set guessed = ( ibn_ota ibp_cmfb ibp_ota vcmi fbm fbp outm outp )
+set guessed = ( $guessed xint.gam xint.gap xint.sm xint.sp xint.vcmfb xint.xcmfb.biasn xint.xcmfb.mirror xint.xcmfb.sense )
+set guessed = ( $guessed xint.xcmfb.tail xint.xota.absent xint.xota.auxtail xint.xota.cascn xint.xota.cascp xint.xota.foldm xint.xota.foldp xint.xota.present )
+set guessed = ( $guessed xint.xota.refn xint.xota.refp xint.xota.secondsource xint.xota.stagem xint.xota.stagep xint.xota.tail xint.xota.topm xint.xota.topp )
+set guessed = ( $guessed xint.xota.zerom xint.xota.zerop )
+*> bias
+set guessed = ( $guessed xbias.dr xbias.e xbias.gc xbias.gn xbias.gnc xbias.gp xbias.pdb xbias.s )
+set guessed = ( $guessed xbias.sm xbias.vg xbias.vref xbias.xa xbias.xb xbias.xd xbias.xfd xbias.xo1 )
+set guessed = ( $guessed xbias.xo2 xbias.xo3 xbias.xp xbias.xs xbias.xsf xbias.yp xbias.zp )
+*< bias
 
-foreach config integrate hold autozero first
-  foreach pass settle solve
+* bias levels
+* The whole deck runs once, from the bias cell. The deck of the drawn core alone
+* runs 15 % below and above the bias cell's level, for the mismatch of its mirrors
+* and the spread between the corners.
+set levels = ( cell )
+set suffix = ""
+*core: set levels = ( low high )
+foreach level $levels
+*core:   strcmp high $level high
+*core:   if $high = 0
+*core:     alterparam scale = 1.15
+*core:   else
+*core:     alterparam scale = 0.85
+*core:   end
+*core:   reset
+*core:   set suffix = "_$level"
 
-    * set the enables of the configuration
-    foreach enable s_smp s_rv s_cm s_sh s_is s_ix s_sz s_ov s_oo s_az s_as s_ac
-      alter @e{$enable}[gain] = 0
-    end
-    alter @rholdstorep[resistance] = 10e3
-    alter @rholdstorem[resistance] = 10e3
-    strcmp differs $config integrate
-    if $differs = 0
-      set enables = ( s_cm s_is s_oo s_as )
-    end
-    strcmp differs $config hold
-    if $differs = 0
-      set enables = ( s_cm s_rv s_oo s_as )
-    end
-    strcmp differs $config autozero
-    if $differs = 0
-      set enables = ( s_smp s_rv s_sz s_ov s_az )
-      alter @rholdstorep[resistance] = 1e9
-      alter @rholdstorem[resistance] = 1e9
-    end
-    strcmp differs $config first
-    if $differs = 0
-      set enables = ( s_smp s_rv s_sz s_ov s_az s_ac )
-      alter @rholdstorep[resistance] = 1e9
-      alter @rholdstorem[resistance] = 1e9
-    end
-    foreach enable $enables
-      alter @e{$enable}[gain] = 1
-    end
+  foreach config integrate hold autozero first
+    foreach pass settle solve
 
-    * settle by a transient operating point, then solve from the settled levels
-    * Newton's method from the nodesets failed once in autozero on the extracted core at
-    * ff 105 C with 1.08 V, so the transient stays behind gmin and source stepping there.
-    strcmp settling $pass settle
-    if $settling = 0
-      optran 0 0 0 10n 20u 0
-    else
-      optran 1 1 1 10n 20u 0
-    end
-    set beforeop = $curplot
-    op
-
-    * check the operating point, whose plot is left empty when it fails
-    let found = 0
-    let found = length(v(outp))
-    strcmp noop $curplot $beforeop
-    if ($noop = 0) | (found = 0)
-      echo "ERROR: no operating point in $config"
-      quit 1
-    end
-
-    * hand the settled levels to the nodesets and load them
-    if $settling = 0
-      let index = 0
-      foreach node $guessed
-        let index = index + 1
-        let seen = 0
-        let seen = length(v($node))
-        if seen = 0
-          echo "ERROR: no node $node to hand to the nodesets"
-          quit 1
-        end
-        let level = v($node)
-        alterparam guess$&index = $&level
+      * set the enables of the configuration
+      foreach enable s_smp s_rv s_cm s_sh s_is s_ix s_sz s_ov s_oo s_az s_as s_ac
+        alter @e{$enable}[gain] = 0
       end
-      reset
+      alter @rholdstorep[resistance] = 10e3
+      alter @rholdstorem[resistance] = 10e3
+      strcmp differs $config integrate
+      if $differs = 0
+        set enables = ( s_cm s_is s_oo s_as )
+      end
+      strcmp differs $config hold
+      if $differs = 0
+        set enables = ( s_cm s_rv s_oo s_as )
+      end
+      strcmp differs $config autozero
+      if $differs = 0
+        set enables = ( s_smp s_rv s_sz s_ov s_az )
+        alter @rholdstorep[resistance] = 1e9
+        alter @rholdstorem[resistance] = 1e9
+      end
+      strcmp differs $config first
+      if $differs = 0
+        set enables = ( s_smp s_rv s_sz s_ov s_az s_ac )
+        alter @rholdstorep[resistance] = 1e9
+        alter @rholdstorem[resistance] = 1e9
+      end
+      foreach enable $enables
+        alter @e{$enable}[gain] = 1
+      end
+
+      * settle by a transient operating point, then solve from the settled levels
+      * Newton's method from the nodesets failed once in autozero on the extracted core at
+      * ff 105 C with 1.08 V, so the transient stays behind gmin and source stepping there.
+      strcmp settling $pass settle
+      if $settling = 0
+        optran 0 0 0 10n 20u 0
+      else
+        optran 1 1 1 10n 20u 0
+      end
+      set beforeop = $curplot
+      op
+
+      * check the operating point, whose plot is left empty when it fails
+      let found = 0
+      let found = length(v(outp))
+      strcmp noop $curplot $beforeop
+      if ($noop = 0) | (found = 0)
+        echo "ERROR: no operating point in $config"
+        quit 1
+      end
+
+      * hand the settled levels to the nodesets and load them
+      if $settling = 0
+        let index = 0
+        foreach node $guessed
+          let index = index + 1
+          let seen = 0
+          let seen = length(v($node))
+          if seen = 0
+            echo "ERROR: no node $node to hand to the nodesets"
+            quit 1
+          end
+          let level = v($node)
+          alterparam guess$&index = $&level
+        end
+        reset
+      end
     end
-  end
 
-  let iavdd = -i(vavdd)*1e6
-  let iavddbias = -i(vavddbias)*1e6
-  let outcm = 1000*(v(outp)+v(outm))/2
-  let sumcm = 1000*(v(xint.sp)+v(xint.sm))/2
-  echo "iavdd_core_ua_$config = $&iavdd"
-  echo "iavdd_bias_ua_$config = $&iavddbias"
-  echo "outcm_mv_$config = $&outcm"
-  if abs(outcm-600) > 60
-    echo "ERROR: output common mode more than 60 mV from VCM in $config"
-    quit 1
-  end
-  if abs(sumcm-200) > 30
-    echo "ERROR: summing nodes more than 30 mV from VCMI in $config"
-    quit 1
-  end
-
-  * inject voltage and current, differential and common mode
-  alter @vprobep[acmag] = 1
-  alter @vprobem[acmag] = 1
-  alter @vprobem[acphase] = 180
-  ac dec 20 100 2g
-  set vdiff = $curplot
-  alter @vprobem[acphase] = 0
-  ac dec 20 100 2g
-  set vcommon = $curplot
-  alter @vprobep[acmag] = 0
-  alter @vprobem[acmag] = 0
-  alter @iinjectp[acmag] = 1
-  alter @iinjectm[acmag] = 1
-  alter @iinjectm[acphase] = 180
-  ac dec 20 100 2g
-  set idiff = $curplot
-  alter @iinjectm[acphase] = 0
-  ac dec 20 100 2g
-  set icommon = $curplot
-  alter @iinjectp[acmag] = 0
-  alter @iinjectm[acmag] = 0
-
-  * Middlebrook's voltage and current loop gains give the return ratio
-  * T = (Tv Ti - 1)/(Tv + Ti + 2) with no assumption on either side's loading.
-  foreach mode differential common
-    strcmp differs $mode differential
-    if $differs = 0
-      let vx = ({$vdiff}.v(outp)-{$vdiff}.v(outm))/2
-      let ix = ({$idiff}.i(vprobep)-{$idiff}.i(vprobem))/2
-    else
-      let vx = ({$vcommon}.v(outp)+{$vcommon}.v(outm))/2
-      let ix = ({$icommon}.i(vprobep)+{$icommon}.i(vprobem))/2
-    end
-    let tv = -vx/(vx+1)
-    let ti = -(1+ix)/ix
-    let ret = (tv*ti-1)/(tv+ti+2)
-    let retdb = db(ret)
-    let retphase = 180/pi*cph(ret)
-    let cross_hz = -1
-    let cross_phase = 1000
-    meas ac cross_hz when retdb=0 cross=last
-    meas ac cross_phase find retphase at=$&cross_hz
-    if (cross_hz < 0) | (cross_phase > 999) | (mag(ret[0]) < 10)
-      echo "ERROR: no $mode crossover in $config"
+    let iavdd = -i(vavdd)*1e6
+    let iavddbias = -i(vavddbias)*1e6
+    let outcm = 1000*(v(outp)+v(outm))/2
+    let sumcm = 1000*(v(xint.sp)+v(xint.sm))/2
+    echo "iavdd_core_ua_$config$suffix = $&iavdd"
+    echo "iavdd_bias_ua_$config$suffix = $&iavddbias"
+    echo "outcm_mv_$config$suffix = $&outcm"
+    if abs(outcm-600) > 60
+      echo "ERROR: output common mode more than 60 mV from VCM in $config"
       quit 1
     end
-    let pm = 180+cross_phase
-    let ugf = cross_hz/1e6
-    if (pm < 0) | (pm > 180)
-      echo "ERROR: $mode phase out of range in $config"
+    if abs(sumcm-200) > 30
+      echo "ERROR: summing nodes more than 30 mV from VCMI in $config"
       quit 1
     end
-    if $differs = 0
-      echo "pm_deg_$config = $&pm"
-      echo "ugf_mhz_$config = $&ugf"
-      let worst = min($worst_pm, pm)
-      set worst_pm = $&worst
-    else
-      echo "cm_pm_deg_$config = $&pm"
-      echo "cm_ugf_mhz_$config = $&ugf"
-      let worst = min($worst_cm_pm, pm)
-      set worst_cm_pm = $&worst
-    end
-  end
 
-  * read the OTA gain at 10 Hz in the integrator's own loop
-  strcmp differs $config autozero
-  strcmp differsfirst $config first
-  if ($differs <> 0) & ($differsfirst <> 0)
-    alter @vstimulusp[acmag] = 1
-    alter @vstimulusm[acmag] = 1
-    alter @vstimulusm[acphase] = 180
-    ac dec 10 10 100
-    let gain = (v(outp)-v(outm))/(v(xint.sp)-v(xint.sm))
-    if real(gain[0]) < 1
-      echo "ERROR: OTA gain lost or inverted in $config"
-      quit 1
+    * inject voltage and current, differential and common mode
+    alter @vprobep[acmag] = 1
+    alter @vprobem[acmag] = 1
+    alter @vprobem[acphase] = 180
+    ac dec 20 100 2g
+    set vdiff = $curplot
+    alter @vprobem[acphase] = 0
+    ac dec 20 100 2g
+    set vcommon = $curplot
+    alter @vprobep[acmag] = 0
+    alter @vprobem[acmag] = 0
+    alter @iinjectp[acmag] = 1
+    alter @iinjectm[acmag] = 1
+    alter @iinjectm[acphase] = 180
+    ac dec 20 100 2g
+    set idiff = $curplot
+    alter @iinjectm[acphase] = 0
+    ac dec 20 100 2g
+    set icommon = $curplot
+    alter @iinjectp[acmag] = 0
+    alter @iinjectm[acmag] = 0
+
+    * Middlebrook's voltage and current loop gains give the return ratio
+    * T = (Tv Ti - 1)/(Tv + Ti + 2) with no assumption on either side's loading.
+    foreach mode differential common
+      strcmp differs $mode differential
+      if $differs = 0
+        let vx = ({$vdiff}.v(outp)-{$vdiff}.v(outm))/2
+        let ix = ({$idiff}.i(vprobep)-{$idiff}.i(vprobem))/2
+      else
+        let vx = ({$vcommon}.v(outp)+{$vcommon}.v(outm))/2
+        let ix = ({$icommon}.i(vprobep)+{$icommon}.i(vprobem))/2
+      end
+      let tv = -vx/(vx+1)
+      let ti = -(1+ix)/ix
+      let ret = (tv*ti-1)/(tv+ti+2)
+      let retdb = db(ret)
+      let retphase = 180/pi*cph(ret)
+      let cross_hz = -1
+      let cross_phase = 1000
+      meas ac cross_hz when retdb=0 cross=last
+      meas ac cross_phase find retphase at=$&cross_hz
+      if (cross_hz < 0) | (cross_phase > 999) | (mag(ret[0]) < 10)
+        echo "ERROR: no $mode crossover in $config"
+        quit 1
+      end
+      let pm = 180+cross_phase
+      let ugf = cross_hz/1e6
+      if (pm < 0) | (pm > 180)
+        echo "ERROR: $mode phase out of range in $config"
+        quit 1
+      end
+      if $differs = 0
+        echo "pm_deg_$config$suffix = $&pm"
+        echo "ugf_mhz_$config$suffix = $&ugf"
+        let worst = min($worst_pm, pm)
+        set worst_pm = $&worst
+      else
+        echo "cm_pm_deg_$config$suffix = $&pm"
+        echo "cm_ugf_mhz_$config$suffix = $&ugf"
+        let worst = min($worst_cm_pm, pm)
+        set worst_cm_pm = $&worst
+      end
     end
-    let gaindb = db(gain[0])
-    echo "gain_db_$config = $&gaindb"
-    let worst = min($worst_gain, gaindb)
-    set worst_gain = $&worst
-    alter @vstimulusp[acmag] = 0
-    alter @vstimulusm[acmag] = 0
-    alter @vstimulusm[acphase] = 0
+
+    * read the OTA gain at 10 Hz in the integrator's own loop
+    strcmp differs $config autozero
+    strcmp differsfirst $config first
+    if ($differs <> 0) & ($differsfirst <> 0)
+      alter @vstimulusp[acmag] = 1
+      alter @vstimulusm[acmag] = 1
+      alter @vstimulusm[acphase] = 180
+      ac dec 10 10 100
+      let gain = (v(outp)-v(outm))/(v(xint.sp)-v(xint.sm))
+      if real(gain[0]) < 1
+        echo "ERROR: OTA gain lost or inverted in $config"
+        quit 1
+      end
+      let gaindb = db(gain[0])
+      echo "gain_db_$config$suffix = $&gaindb"
+      let worst = min($worst_gain, gaindb)
+      set worst_gain = $&worst
+      alter @vstimulusp[acmag] = 0
+      alter @vstimulusm[acmag] = 0
+      alter @vstimulusm[acphase] = 0
+    end
+    destroy all
   end
-  destroy all
 end
 
 * worst of the configurations

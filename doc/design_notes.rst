@@ -176,7 +176,14 @@ With the integrator's layout key in ``signoff/adc.toml`` the whole-ADC benches s
 
 The array channel now has an AVSS shield between the nodes of each pair, tied to every ground stub that crosses it, and the channels of the right column and the spine keep a quiet trunk between the nodes and keep R2 and R4 away from the outputs. Each pair keeps about 6 fF, most of it inside the sharing switch. A single conversion at +490 mV then gave steps of 258.6, 129.2 and 64.6 mV, and ``adc_dc`` on this core gave an INL of 0.464 LSB at tt, 0.583 at ss_cold and 0.929 at ff_hot (local sign-off run of 2026-12-25, ``signoff run signoff/adc.toml``). In the same run ``ota_offset`` on the extracted core gave a residual offset of -0.082 mV with a sigma of 0.010 mV over the 23 samples that finished before the run was stopped, so the drawn core adds a systematic -0.08 mV that stays well within 0.5 mV.
 
-``adc_pd`` found the bootstrapped switches by their ``sw_boot`` instances, which the flat extracted core does not have, and stopped. It now takes the switches and their sides from the integrator's schematic, which the core matched in LVS, and probes each gate on its flat net (``xsin_p_gate`` for ``xsin_p/gate``), and it stops if the simulated core lacks a net. The fault patch of the OTA's power-down switch, applied to a copy, raised the AVDD current in power-down at ff_hot from 1.83 to 6.33 uA on the schematic (``signoff sim signoff/adc.toml adc_pd --corner ff_hot`` in the patched copy, 2026-12-25), so pd_current catches it on the schematic. With the extracted core in every whole-ADC bench the patch no longer reaches the simulated circuit, because the OTA in the core is drawn by ``layout/integrator.tcl``. In the clean-clone CI run of commit 421a0c0 the patched copy's extraction could not take the schematic's net names, since the layout no longer matched the patched schematic, and adc_pd stopped on the missing gate nets, so the fault was not caught. It stands in the pending list as a listed miss until the slip is planted in the layout script.
+``adc_pd`` found the bootstrapped switches by their ``sw_boot`` instances, which the flat extracted core does not have, and stopped. It now takes the switches and their sides from the integrator's schematic, which the core matched in LVS, and probes each gate on its flat net (``xsin_p_gate`` for ``xsin_p/gate``), and it stops if the simulated core lacks a net. The fault patch of the OTA's power-down switch, applied to a copy, raised the AVDD current in power-down at ff_hot from 1.83 to 6.33 uA on the schematic (``signoff sim signoff/adc.toml adc_pd --corner ff_hot`` in the patched copy, 2026-12-25), so pd_current catches it on the schematic. With the extracted core in every whole-ADC bench the patch no longer reaches the simulated circuit, because the OTA in the core is drawn by ``layout/integrator.tcl``. In the clean-clone CI run of commit 421a0c0 the patched copy's extraction could not take the schematic's net names, since the layout no longer matched the patched schematic, and adc_pd stopped on the missing gate nets, so the fault was not caught. It stood in the pending list as a listed miss. The slip is now planted in the OTA's schematic and in the layout table drawn from it, as a designer who copied it into the layout would leave it, so LVS matches and the extraction keeps its names. In a patched copy (``signoff sim signoff/adc.toml adc_pd --corner ff_hot``, 2026-12-25) the AVDD current in power-down rose to 6.30 uA against 5 uA, so pd_current catches it again. A slip in the phase generator was tried first, with the enable of the comparator's strobe gate tied to DVDD, so the comparator was strobed on every clock in power-down. It raised the current only to 2.73 uA, because the filter holds the comparator's inputs near ground then and its input pair stays off, so it was not kept as a fault.
+
+Loop bench of the drawn core
+----------------------------
+
+The sign-off judges a row of the core's own configuration only on a bench whose every cell is drawn. ``ota_loop`` held the bias cell, the comparator filter and the comparator beside the core, so ota_pm_drawn stayed open although it gave 78.1 to 78.7 deg. The bias generator and the comparator stay schematic in this design. The filter is now drawn on its own (``layout/cmpfilter.tcl``, DRC clean and LVS matched), because it loads the OTA outputs with 4.4 pF behind 2.3 kohm. The core's configuration runs a deck that ``tools/core_deck.py`` makes from ``benches/ota_loop.sp`` at build time, so every loop configuration is still written once. It drops the bias cell and the comparator and feeds the core from ideal currents and a VCMI source at the bias cell's levels for the corner (``signoff sim signoff/adc.toml bias_start`` at tt, ss_cold and ff_hot on 2026-12-25: 10.2, 6.7 and 16.7 uA, and 197, 192 and 211 mV). Each run covers 15 % below and above that level. The comparator's input pair adds about 0.1 pF behind the filter's resistor, against the filter's 4.4 pF, and is left out. The whole-ADC ``ota_loop`` keeps the bias cell, so the rows of ``signoff/adc.toml`` still see its real currents.
+
+On the extracted core and filter the worst differential margin is 76.2 deg at tt, 77.4 at ss_cold and 78.1 at ff_hot, and the CMFB margin 57.6, 61.1 and 56.2 deg (``signoff sim signoff/integrator.toml ota_loop``, 2026-12-25, 649, 619 and 250 s). A first version of the deck ran every corner at 6 and at 18 uA. At ff_hot, 6 uA (36 % of the cell's level there) gave 54.7 deg in hold and 58.5 deg in integration, and at tt 66.4 deg, so the margin falls steeply when the second stage runs far below its corner's current. The bias cell's own spread is much smaller, so that case does not arise in the circuit.
 
 Crossings
 ---------

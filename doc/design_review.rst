@@ -151,8 +151,8 @@ The first transistor circuit was read as a designer would at a design review: it
    * - F5
      - The loop bench biased the OTA from ideal 10 uA sources and retyped the integrator's load.
      - Serious
-     - The integrator brings the OTA outputs and its feedback side out on separate ports, which ``netlist/adc_analog.spice`` joins. ota_loop and ota_offset hold the integrator, bias, filter and comparator cells, and break both loops at the ports.
-     - ota_loop at every corner on the schematic and through ota_pm_drawn on the extracted core (exists). ota_offset over 30 samples (exists).
+     - The integrator brings the OTA outputs and its feedback side out on separate ports, which ``netlist/adc_analog.spice`` joins. ota_loop and ota_offset hold the integrator, bias, filter and comparator cells, and break both loops at the ports. The core's own configuration judges only drawn cells, so its loop deck, made from the same deck, holds the drawn core and filter and takes the bias cell's currents and VCMI at each corner from ideal sources, 15 % below and above.
+     - ota_loop at every corner on the extracted core in both configurations (exists). ota_offset over 30 samples (exists).
    * - F6
      - A comparator filter cannot settle within the half clock before the strobe.
      - Serious

@@ -33,7 +33,7 @@ The figures below come from a local run of `signoff run signoff/adc.toml -j 5` o
 | OTA DC gain, loaded | at least 66 dB | 79.2 to 81.6 dB, worst at ff_hot | extracted core, adc, ota_loop |
 | Differential phase margin | at least 55 deg | 78.1 to 78.7 deg, worst at tt | extracted core, adc, ota_loop |
 | CMFB phase margin | at least 55 deg | 56.3 to 61.3 deg, worst at ff_hot | extracted core, adc, ota_loop |
-| Differential phase margin of the drawn core | at least 55 deg | 78.1, 78.7 and 78.4 deg at tt, ss_cold and ff_hot | extracted core with the bias, filter and comparator as schematics, integrator, ota_loop; the row stays open because those three cells have no layout |
+| Differential phase margin of the drawn core | at least 55 deg | 76.2, 77.4 and 78.1 deg at tt, ss_cold and ff_hot | extracted core and filter, fed with the bias cell's currents from ideal sources 15 % below and above, integrator, ota_loop (`signoff sim signoff/integrator.toml ota_loop`, 2026-12-25) |
 | Halving ratio of C1 and C2 (project row, stretch) | 0.1 % target | 0.077 % (tt), 0.156 % at ss_cold | extracted core, integrator, halving |
 | Analog power at 500 kS/s | at most 700 uW | 660.6 uW | extracted core, adc, adc_wake, tt |
 | Analog current in power-down | at most 5 uA | 1.82 uA | extracted core, adc, adc_pd, ff_hot |
@@ -81,7 +81,7 @@ Run the tests, the project's layout rule script and the sign-off of both configu
 make check
 ```
 
-Both commands first install numpy, scipy, matplotlib and pytest into `.venv` and draw the integrator core into `build/gds/`. Runs outside CI: `make crossings` (each block's shortest bench at the crossings of the specification's ranges), `make r3`, `make r10` and `make r11` (the design review's runs), and `make sw_boot`.
+Both commands first install numpy, scipy, matplotlib and pytest into `.venv`, draw the integrator core and the comparator filter into `build/gds/`, and make the core's loop deck in `build/benches/`. Runs outside CI: `make crossings` (each block's shortest bench at the crossings of the specification's ranges), `make r3`, `make r10` and `make r11` (the design review's runs), and `make sw_boot`.
 
 ## Repository
 
@@ -93,6 +93,6 @@ Both commands first install numpy, scipy, matplotlib and pytest into `.venv` and
 | `benches/` | ngspice decks and the whole-ADC bench scripts |
 | `tools/` | netlisting and the measurement code of the benches |
 | `signoff/` | the sign-off configurations of the whole ADC and of the drawn integrator core, the locked limits and the pending list |
-| `layout/` | the Magic script that draws the integrator core |
+| `layout/` | the Magic scripts that draw the integrator core and the comparator filter |
 | `tests/` | tests of the measurement code, the layout rule script and the switch bench; `tests/faults/` holds the planted faults that the sign-off applies to a copy |
 | `doc/` | design review, design notes and datasheet |

@@ -24,11 +24,15 @@ The shields matter for linearity as well as for the ratio. When C1 is sampled, N
 
 The right plates R2 and R4 are kept away from the OTA outputs (OM and OP) in every channel. A coupling from an output to a right plate acts as extra feedback while that plate is on a summing node, with the opposite sign for the two polarities, so it makes the steps of one polarity larger than those of the other.
 
+## Comparator input filter
+
+The comparator's input filter is drawn on its own by `layout/cmpfilter.tcl`, with the same procedures. Its two 9 um rppd resistors sit side by side in one row, and its two 54 um cap_cmim plates sit beyond the end of the channel, so both sides are drawn alike. The core's own loop bench holds it beside the drawn core, because it loads the OTA outputs.
+
 ## Building and checking
 
-You build the GDS with `make layout`, which runs Magic in batch and then `tools/gds_fixup.py`. Magic leaves pSD (on some resistors), nSD (on rhigh) and EXTBlock (111/0) out of its GDS, so the fix-up adds them over the poly of every rppd and rhigh cell. The result is `build/gds/integrator.gds`, and the cells and the log stay in `build/layout/integrator`. `make layout_png` draws `doc/plots/integrator_layout.png`.
+You build both GDS files with `make layout`, which runs Magic in batch and then `tools/gds_fixup.py`. Magic leaves pSD (on some resistors), nSD (on rhigh) and EXTBlock (111/0) out of its GDS, so the fix-up adds them over the poly of every rppd and rhigh cell. The results are `build/gds/integrator.gds` and `build/gds/cmpfilter.gds`, and the cells and the logs stay in `build/layout/integrator` and `build/layout/cmpfilter`. `make layout_png` draws `doc/plots/integrator_layout.png`.
 
-You check the layout with `signoff run signoff/integrator.toml --only drc,lvs` and extract it with `signoff extract signoff/integrator.toml integrator`. The ota, cmfb and sw_boot cells are listed there with no layout, for their subcircuits only.
+You check the layout with `signoff run signoff/integrator.toml --only drc,lvs` and extract it with `signoff extract signoff/integrator.toml integrator`. The ota, cmfb and sw_boot cells are listed there with no layout, for their subcircuits only. The checks of the table are those of `signoff run signoff/integrator.toml --only drc,lvs` on 2026-12-25.
 
 | Check | Result |
 |---|---|
@@ -36,5 +40,7 @@ You check the layout with `signoff run signoff/integrator.toml --only drc,lvs` a
 | LVS against the schematics with their cparasitic lines removed | match |
 | LVS against `build/xschem/integrator.spice` as it stands | fails on its 148 cparasitic elements |
 | Core size | 435.7 um x 501.3 um |
+| Comparator filter, DRC and LVS | 0 violations, match |
+| Filter size | 128.2 um x 55.2 um |
 
 The planted fault `tests/faults/c2_on_wrong_half.patch` ties C2's bottom plate to R4. LVS finds it.
