@@ -27,16 +27,8 @@ rvinm vinmsource vinm 50
 * bias cell
 xbias pd vcmi ibp_ota ibn_ota ibp_cmfb avddbias 0 bias
 *< bias
-*core: * bias currents and VCMI from ideal sources
-*core: * The levels are the bias cell's at the corner of each supply (bias_start at tt, ss_cold
-*core: * and ff_hot: 10.2, 6.7 and 16.7 uA, VCMI 197, 192 and 211 mV), scaled in the control section.
-*core: .param ibias_cell = {vdd < 1.14 ? 6.73u : (vdd > 1.26 ? 16.7u : 10.2u)}
-*core: .param vcmi_cell = {vdd < 1.14 ? 0.192 : (vdd > 1.26 ? 0.211 : 0.197)}
-*core: .param scale=1
-*core: iibp_ota ibp_ota 0 {ibias_cell*scale}
-*core: iibn_ota avddbias ibn_ota {ibias_cell*scale}
-*core: iibp_cmfb ibp_cmfb 0 {ibias_cell*scale}
-*core: vvcmi vcmi 0 {vcmi_cell}
+*core: * bias currents and VCMI at the bias cell's levels
+*core: .include $ROOT/benches/core_bias.inc
 
 * integrator core
 xint vinp vinm vrefp vrefm vcm vcmi s_smp s_rv s_cm s_sh s_is s_ix s_sz s_ov s_oo s_az s_as s_ac park

@@ -157,6 +157,8 @@ The emitter of the pnp in the VCMI reference is fed by a PMOS mirror and carried
 
 On 2026-12-25 the stall came back at tt, in ``adc_wake``'s first run at 10.094 us, the eleventh ns after a falling clock edge of the fourth conversion, when the bit's share and reset draw a current spike. It repeats exactly: copies of that deck stopped at the same time with ``bypass=0`` and with ``itl4=50`` at reltol 1e-3. Without CE the deck ran past that point, and without the 1 Tohm shunt it stopped earlier, at 8.43 us. So the stall is a numerical fragility of ngspice's BJT convergence test that any change of the deck moves, and CE does not cure it. The repeat at reltol 1e-4, which went through, stays the fallback. Running every first attempt at reltol 1e-4 would double the CPU time of every whole-ADC run, and replacing the pnp would change the VCMI reference over the corners, so neither was done.
 
+In the local sign-off run of 2026-12-25 on the design with the drawn filter, the first attempt stalled in ``adc_dc`` at ss_cold (2.433 us) and tt (13.09 us) and in ``adc_wake`` at tt (4.265 us). The ss_cold deck stops within two minutes, so it served for three more trials at reltol 1e-3, run to 3 us. The emitter was steady at 0.819137 V over the last 10 ns before the stop, and the steps had been growing from 0.3 to 1.9 ns, so nothing moved at the pnp. A copy of the kit's pnp model without its base, emitter and collector resistances ran past that point, and so did the unchanged deck with ``abstol=1e-10``. The tt deck with ``abstol=1e-10`` then stopped earlier, at 4.431 us, so neither change is a cure, and the cause is still not found. The pnp is named because it is the only device with a convergence test of its own, and a Newton iteration that fails elsewhere may be reported on it. The repeat at reltol 1e-4 stays the fallback.
+
 Share switch took charge from the shared nodes
 ----------------------------------------------
 
@@ -183,7 +185,7 @@ Loop bench of the drawn core
 
 The sign-off judges a row of the core's own configuration only on a bench whose every cell is drawn. ``ota_loop`` held the bias cell, the comparator filter and the comparator beside the core, so ota_pm_drawn stayed open although it gave 78.1 to 78.7 deg. The bias generator and the comparator stay schematic in this design. The filter is now drawn on its own (``layout/cmpfilter.tcl``, DRC clean and LVS matched), because it loads the OTA outputs with 4.4 pF behind 2.3 kohm. The core's configuration runs a deck that ``tools/core_deck.py`` makes from ``benches/ota_loop.sp`` at build time, so every loop configuration is still written once. It drops the bias cell and the comparator and feeds the core from ideal currents and a VCMI source at the bias cell's levels for the corner (``signoff sim signoff/adc.toml bias_start`` at tt, ss_cold and ff_hot on 2026-12-25: 10.2, 6.7 and 16.7 uA, and 197, 192 and 211 mV). Each run covers 15 % below and above that level. The comparator's input pair adds about 0.1 pF behind the filter's resistor, against the filter's 4.4 pF, and is left out. The whole-ADC ``ota_loop`` keeps the bias cell, so the rows of ``signoff/adc.toml`` still see its real currents.
 
-On the extracted core and filter the worst differential margin is 76.2 deg at tt, 77.4 at ss_cold and 78.1 at ff_hot, and the CMFB margin 57.6, 61.1 and 56.2 deg (``signoff sim signoff/integrator.toml ota_loop``, 2026-12-25, 649, 619 and 250 s). A first version of the deck ran every corner at 6 and at 18 uA. At ff_hot, 6 uA (36 % of the cell's level there) gave 54.7 deg in hold and 58.5 deg in integration, and at tt 66.4 deg, so the margin falls steeply when the second stage runs far below its corner's current. The bias cell's own spread is much smaller, so that case does not arise in the circuit.
+On the extracted core and filter the worst differential margin is 76.2 deg at tt, 77.4 at ss_cold and 78.1 at ff_hot, and the CMFB margin 57.6, 61.1 and 56.2 deg (``signoff sim signoff/integrator.toml ota_loop``, 2026-12-25, 649, 619 and 250 s). The halving bench keeps the bias cell, because the ratio moves with it. With the bias cell the ratio error is 0.077, 0.163 and 0.086 % at tt, ss_cold and ff_hot (local ``signoff run signoff/integrator.toml`` of 2026-12-25), and with the ideal currents and VCMI of the loop deck a trial gave 0.011, 0.013 and 0.068 % (``signoff sim signoff/integrator.toml halving`` on a version of the bench with those sources, 2026-12-25). Which of the cell's outputs carries the difference was not isolated, though VCMI, which C2's right plate is reset to, is the likely one. The sign-off therefore reads the stretch row halving_ratio_error as a schematic figure. A first version of the deck ran every corner at 6 and at 18 uA. At ff_hot, 6 uA (36 % of the cell's level there) gave 54.7 deg in hold and 58.5 deg in integration, and at tt 66.4 deg, so the margin falls steeply when the second stage runs far below its corner's current. The bias cell's own spread is much smaller, so that case does not arise in the circuit.
 
 Crossings
 ---------

@@ -44,6 +44,6 @@ def test_loop_deck_keeps_no_undrawn_cell():
     instances = [line.split()[0] for line in core.splitlines() if line[:1].lower() == "x"]
     assert sorted(instances) == ["xfilt", "xint"]
     assert "xbias" not in core and "xcmp" not in core
-    assert "iibp_ota ibp_ota 0 {ibias_cell*scale}" in core
+    assert ".include $ROOT/benches/core_bias.inc" in core
     assert "set levels = ( low high )" in core
     assert "xbias pd vcmi" in whole and "*core: " in whole

@@ -34,7 +34,7 @@ The figures below come from a local run of `signoff run signoff/adc.toml -j 5` o
 | Differential phase margin | at least 55 deg | 78.1 to 78.7 deg, worst at tt | extracted core, adc, ota_loop |
 | CMFB phase margin | at least 55 deg | 56.3 to 61.3 deg, worst at ff_hot | extracted core, adc, ota_loop |
 | Differential phase margin of the drawn core | at least 55 deg | 76.2, 77.4 and 78.1 deg at tt, ss_cold and ff_hot | extracted core and filter, fed with the bias cell's currents from ideal sources 15 % below and above, integrator, ota_loop (`signoff sim signoff/integrator.toml ota_loop`, 2026-12-25) |
-| Halving ratio of C1 and C2 (project row, stretch) | 0.1 % target | 0.077 % (tt), 0.156 % at ss_cold | extracted core, integrator, halving |
+| Halving ratio of C1 and C2 (project row, stretch) | 0.1 % target | 0.077 % at tt, 0.163 % at ss_cold, 0.086 % at ff_hot | extracted core and filter with the bias cell as schematic, integrator, halving (local `signoff run signoff/integrator.toml`, 2026-12-25) |
 | Analog power at 500 kS/s | at most 700 uW | 660.6 uW | extracted core, adc, adc_wake, tt |
 | Analog current in power-down | at most 5 uA | 1.82 uA | extracted core, adc, adc_pd, ff_hot |
 | First code after wake-up against the settled code | at most 2 LSB | **3 to 7 LSB, not met** (2 LSB at tt on the schematic) | extracted core, adc, adc_wake, worst at ss_cold |
