@@ -393,6 +393,12 @@ def poly_resistors(netlist):
     return found
 
 
+def filter_resistors(netlist):
+    """Noise paths of the comparator filter's resistors, as schematic or extracted instances."""
+    return [f".xfilt.{split_instance(line)[0].lower()}." for line in subcircuit(netlist, "cmpfilter")[1]
+            if split_instance(line)[2] == "rppd"]
+
+
 def check_sources(runs, netlist):
     """Refuse silent poly resistors and conducting switches without noise."""
     integrate = runs[("integrate", "high")]
@@ -406,8 +412,9 @@ def check_sources(runs, netlist):
         print(f"noise: {kind} resistor {loudest.strip('.')} gives {value * 1e6:.2f} uV on the integrate meter",
               file=sys.stderr)
     strobe = runs[("strobe", "all")]
-    if strobe.find(".xfilt.xrfiltp.") <= 0.0:
-        raise BenchError("the comparator filter's resistor makes no noise in the strobe deck")
+    resistors = filter_resistors(netlist)
+    if not resistors or max(strobe.find(path) for path in resistors) <= 0.0:
+        raise BenchError("the comparator filter's resistors make no noise in the strobe deck")
     for event, (_, plus, minus) in METERS.items():
         run = runs[(event, "high")]
         for switch, _ in (plus, minus):

@@ -171,6 +171,8 @@ With CS at 15 pF a side the averaged correction relaxes over about 20 conversion
 
 CS then moves by only 0.25 mV a conversion, too little for the fit to resolve its fraction from six conversions, and the bench stopped. It now extrapolates the last step with a guessed fraction of 0.04 where every step is below 1 mV, and the preset runs measure the fraction between two points, as before. At tt on the schematic (``signoff sim signoff/adc.toml adc_wake --corner tt``, 2026-12-25) the first autozero left CS at -82.6 mV, the preset runs measured fractions of 0.040 and 0.039 and found the fixed point at -75.8 mV, and the first code was 954 against a settled 952, which meets the 2 LSB row with no margin. The code moves by about half an LSB for each mV of CS, because the residual offset is added about eleven times in a conversion. The remaining 7 mV is the charge that the autozero switches leave on CA alone in the averaged autozero and on CA and CS together in the first one. On the extracted core the row is missed (5, 7 and 3 LSB at tt, ss_cold and ff_hot in the local sign-off run of 2026-12-25): the first autozero leaves CS 13 mV (tt) and 29 mV (ss_cold) from the averaged fixed point, and the preset runs measured a fraction of 0.062 to 0.065 a conversion against 0.04 on the schematic, which suggests that the drawn core adds capacitance on the CA side. No fix is built, and the row stays in the pending list.
 
+A third attempt (run in a separate worktree on 2026-12-25, kept on the local branch ``wake-autozero``, not merged) found two causes. First, the autozero of every conversion lasts 2.5 clocks and does not settle, since the autozero loop crosses over at 1.91 MHz (a time constant of about 89 ns at tt and 150 ns at ss_cold). The averaged loop therefore settles where a 2.5-clock autozero ends (-73.6 mV at tt, -75.1 mV at ss_cold), while the first write after power-down has 1.5 us and settles fully (-82.7 mV at tt, -102.2 mV at ss_cold). Second, the spine of the drawn core ran its trunks in alphabetical order, so the CA, CS and auxiliary-gate nodes lay beside switching nodes (GAM to FBP 60 fF, CAP to CSM 49 fF, CSP to FBM 37 fF, CAM to S_SZ 6.9 fF). The trial ended the wake-up wait with two clocks of closed loop and then an autozero of 2.5 clocks on CA and CS, so the first write settles like every later one, and it put CAP, CAM, CSP, CSM, GAP and GAM after VCM on the spine with an AVSS shield after each pair, which brought those couplings below 0.2 fF (DRC, LVS and extraction clean). Each change alone left a drift of about +0.56 mV a conversion at tt, and both together -0.03 mV. With both, ``adc_wake`` gave 1 LSB at ff_hot, and at tt every code of the first run and of the preset run was 952. At tt and ss_cold the bench then stopped, because its preset run compares CS just after the wake-up with CS in mid-conversion, which differ by about 0.26 mV even at the fixed point, and that swamps steps of a few hundredths of a mV (fractions of -0.29 and -0.0005). ``adc_dc`` at ss_cold on that design stalled on the pnp and its repeat at reltol 1e-4 lost its operating point. So the row is still unmet as signed off, after three recorded attempts, and it stays pending. The bench's fixed-point method and the stall must be mended before the trial can be merged.
+
 Whole-ADC benches on the extracted core
 ---------------------------------------
 
@@ -186,6 +188,11 @@ Loop bench of the drawn core
 The sign-off judges a row of the core's own configuration only on a bench whose every cell is drawn. ``ota_loop`` held the bias cell, the comparator filter and the comparator beside the core, so ota_pm_drawn stayed open although it gave 78.1 to 78.7 deg. The bias generator and the comparator stay schematic in this design. The filter is now drawn on its own (``layout/cmpfilter.tcl``, DRC clean and LVS matched), because it loads the OTA outputs with 4.4 pF behind 2.3 kohm. The core's configuration runs a deck that ``tools/core_deck.py`` makes from ``benches/ota_loop.sp`` at build time, so every loop configuration is still written once. It drops the bias cell and the comparator and feeds the core from ideal currents and a VCMI source at the bias cell's levels for the corner (``signoff sim signoff/adc.toml bias_start`` at tt, ss_cold and ff_hot on 2026-12-25: 10.2, 6.7 and 16.7 uA, and 197, 192 and 211 mV). Each run covers 15 % below and above that level. The comparator's input pair adds about 0.1 pF behind the filter's resistor, against the filter's 4.4 pF, and is left out. The whole-ADC ``ota_loop`` keeps the bias cell, so the rows of ``signoff/adc.toml`` still see its real currents.
 
 On the extracted core and filter the worst differential margin is 76.2 deg at tt, 77.4 at ss_cold and 78.1 at ff_hot, and the CMFB margin 57.6, 61.1 and 56.2 deg (``signoff sim signoff/integrator.toml ota_loop``, 2026-12-25, 649, 619 and 250 s). The halving bench keeps the bias cell, because the ratio moves with it. With the bias cell the ratio error is 0.077, 0.163 and 0.086 % at tt, ss_cold and ff_hot (local ``signoff run signoff/integrator.toml`` of 2026-12-25), and with the ideal currents and VCMI of the loop deck a trial gave 0.011, 0.013 and 0.068 % (``signoff sim signoff/integrator.toml halving`` on a version of the bench with those sources, 2026-12-25). Which of the cell's outputs carries the difference was not isolated, though VCMI, which C2's right plate is reset to, is the likely one. The sign-off therefore reads the stretch row halving_ratio_error as a schematic figure. A first version of the deck ran every corner at 6 and at 18 uA. At ff_hot, 6 uA (36 % of the cell's level there) gave 54.7 deg in hold and 58.5 deg in integration, and at tt 66.4 deg, so the margin falls steeply when the second stage runs far below its corner's current. The bias cell's own spread is much smaller, so that case does not arise in the circuit.
+
+Noise bench on the extracted filter
+-----------------------------------
+
+With the filter's layout key in ``signoff/adc.toml`` the noise bench stopped at every corner ("the comparator filter's resistor makes no noise in the strobe deck"), because it looked for the resistor by its schematic name, and the extracted filter names its four resistor segments X0, X1, X4 and X5. The bench now takes the filter's rppd instances from the netlist that it simulates (``tests/test_noise_bench.py``), and it gave 273.5, 258.6 and 291.3 uV at tt, ss_cold and ff_hot, as on the schematic filter.
 
 Crossings
 ---------
@@ -289,7 +296,7 @@ Noise bench details met on the way
 Run times
 ---------
 
-The whole-ADC benches simulate the extracted core, which roughly doubles their time, and a run that stalls on the VCMI reference's pnp is repeated at reltol 1e-4, which doubles it again. The wall times below come from the local run of ``signoff run signoff/adc.toml -j 5`` on 2026-12-25, read from the times of each run's files. Every ngspice run is single-threaded, but the machine also carried ``make crossings`` and other simulations, so each figure is an upper bound of the run's CPU time. The crossing runs' CPU times, measured with GNU time, are in ``build/crossings/summary.txt``.
+The whole-ADC benches simulate the extracted core, which roughly doubles their time, and a run that stalls on the VCMI reference's pnp is repeated at reltol 1e-4, which doubles it again. The wall times below come from the local run of ``signoff run signoff/adc.toml -j 4`` on 2026-12-25 (design of commit 2f8c065), read from the times of each run's files, while ``signoff/integrator.toml`` and other simulations ran beside it on the 8 cores. Every ngspice run is single-threaded, so each figure is an upper bound of the run's CPU time. The crossing runs' CPU times, measured with GNU time, are in ``build/crossings/summary.txt``.
 
 .. list-table::
    :header-rows: 1
@@ -298,31 +305,34 @@ The whole-ADC benches simulate the extracted core, which roughly doubles their t
      - Seconds
      - What one run simulates
    * - adc_dc
-     - 4497 at tt and 4965 at ff_hot (each stalled and repeated), 2195 at ss_cold
+     - 3560 at tt and 2818 at ss_cold (each stalled and repeated), 3438 at ff_hot
      - wake-up wait and ten conversions (22.6 us)
    * - adc_wake
-     - 2550 at tt, 2440 at ss_cold, 1774 at ff_hot
+     - 2750 at tt (stalled and repeated), 1319 at ss_cold, 1625 at ff_hot
      - wake-up wait and six conversions, then up to three runs of one conversion from the fixed point of CS
    * - adc_offset
-     - 217 to 248 a sample, ten samples at tt
+     - 188 to 246 a sample, ten samples at tt
      - wake-up wait and one conversion, one mismatch sample
    * - adc_pd
-     - 64 (ff_hot, its only corner)
+     - 52 (ff_hot, its only corner)
      - 3 us in power-down
-   * - ota_loop
-     - 157 at ff_hot, 231 at ss_cold, 530 at tt
+   * - ota_loop, whole ADC
+     - 164 at ff_hot, 549 at ss_cold, 453 at tt
      - AC loop gains in four configurations, each first settled by a transient
+   * - ota_loop, drawn core
+     - 250 at ff_hot, 619 at ss_cold, 649 at tt
+     - the same at two bias levels
    * - ota_offset
-     - 185 to 503 a sample, 30 samples at tt
+     - 180 to 341 a sample, 30 samples at tt
      - the autozero loop over 6.4 us, one mismatch sample
    * - noise
-     - 75 to 106 CPU seconds at the crossings
+     - 69 to 83
      - the .noise runs of every event at 105 C
    * - bias_start
-     - 6 to 8 CPU seconds at the crossings
+     - 5
      - release, supply ramp and PD pulse
    * - sw_boot
      - 11 to 14 CPU seconds at the crossings
      - the switch stress, run by ``make sw_boot`` and the tests
 
-The adc_dc runs at tt and ff_hot set the wall time of the sign-off, about 80 minutes with their repeats, against the 30 minutes aimed at. The clean-clone CI run of commit 041270f on 2026-12-24, before the whole-ADC benches took the extracted core, took about 62 minutes.
+The stalled adc_dc and adc_wake runs set the wall time of the sign-off, which took 111 minutes for its simulations in that loaded local run, against the 30 minutes aimed at. The last clean-clone CI run that landed took 3652 s.

@@ -20,31 +20,31 @@ boxwood-sar is a 10-bit, 500 kS/s successive-approximation ADC for an industrial
 
 ## Results
 
-The figures below come from a local run of `signoff run signoff/adc.toml -j 5` on 2026-12-25 on the design of commit 34fd839 (the extracted core in every whole-ADC bench), and from `signoff run signoff/integrator.toml` on the same core, except where a row names a single-bench `signoff sim` run. Each CI run prints every figure again, and `build/signoff/*/spec/table.md` keeps them. Rows that are not met and parts that are not built yet are listed in `signoff/pending`. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, ss devices, wcs passives) and ff_hot (1.32 V, 105 C, ff devices, bcs passives).
+The figures below come from a local run of `signoff run signoff/adc.toml -j 4` on 2026-12-25 on the design of commit 2f8c065, in which every whole-ADC bench simulates the extracted core and the extracted comparator filter, and from `signoff run signoff/integrator.toml` on the same design, which ended in SIGNOFF PASS. In that run the noise bench stopped, because it looked for the filter's resistor by its schematic name. The noise rows come from `signoff sim signoff/adc.toml noise` at each corner after that was mended (2026-12-25). A row that names another run comes from that run. Each CI run prints every figure again, and `build/signoff/*/spec/table.md` keeps them. Rows that are not met and parts that are not built yet are listed in `signoff/pending`. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, ss devices, wcs passives) and ff_hot (1.32 V, 105 C, ff devices, bcs passives).
 
 | Row | Specification | Result | Source, configuration, bench and corner |
 |---|---|---|---|
-| Linearity at typical | at most 1.5 LSB | 0.464 LSB | extracted core, adc, adc_dc, tt |
-| Linearity at every corner | at most 3 LSB | 0.464 to 0.929 LSB | extracted core, adc, adc_dc, worst at ff_hot |
-| Raw gain error | reported | -0.86 to +0.03 % | extracted core, adc, adc_dc |
-| Noise, kT/C and comparator, at 105 C | at most 300 uV | 258.6 uV at ss_cold, 291.3 uV at ff_hot | schematic of the OTA, CMFB, bias, filter and comparator, adc, noise (the bench holds no integrator) |
-| Comparator noise at 105 C | at most 200 uV | 47.1 to 64.5 uV | schematic, adc, noise |
-| Averaging fraction of the autozero (project row) | at most 1/16 | 0.041 to 0.043 | schematic, adc, noise |
-| OTA DC gain, loaded | at least 66 dB | 79.2 to 81.6 dB, worst at ff_hot | extracted core, adc, ota_loop |
-| Differential phase margin | at least 55 deg | 78.1 to 78.7 deg, worst at tt | extracted core, adc, ota_loop |
-| CMFB phase margin | at least 55 deg | 56.3 to 61.3 deg, worst at ff_hot | extracted core, adc, ota_loop |
-| Differential phase margin of the drawn core | at least 55 deg | 76.2, 77.4 and 78.1 deg at tt, ss_cold and ff_hot | extracted core and filter, fed with the bias cell's currents from ideal sources 15 % below and above, integrator, ota_loop (`signoff sim signoff/integrator.toml ota_loop`, 2026-12-25) |
-| Halving ratio of C1 and C2 (project row, stretch) | 0.1 % target | 0.077 % at tt, 0.163 % at ss_cold, 0.086 % at ff_hot | extracted core and filter with the bias cell as schematic, integrator, halving (local `signoff run signoff/integrator.toml`, 2026-12-25) |
-| Analog power at 500 kS/s | at most 700 uW | 660.6 uW | extracted core, adc, adc_wake, tt |
-| Analog current in power-down | at most 5 uA | 1.82 uA | extracted core, adc, adc_pd, ff_hot |
-| First code after wake-up against the settled code | at most 2 LSB | **3 to 7 LSB, not met** (2 LSB at tt on the schematic) | extracted core, adc, adc_wake, worst at ss_cold |
-| Wake-up to the first valid code | at most 5 us | 4.26 us | extracted core, adc, adc_wake |
-| OTA offset after autozero, 3 sigma of 30 | within 0.5 mV | -0.037 to +0.036 mV on the schematic | schematic, single run of adc, ota_offset, tt |
-| Whole-ADC offset after autozero (stretch) | within 12 LSB | -0.5 to +0.5 LSB | extracted core, adc, adc_offset, tt, 10 samples |
-| Bias start-up to 1 % | at most 1.5 us | 0.36 to 0.57 us at the crossings | schematic, make crossings |
+| Linearity at typical | at most 1.5 LSB | 0.464 LSB | extracted core and filter, adc, adc_dc, tt |
+| Linearity at every corner | at most 3 LSB | 0.464 to 0.929 LSB (0.726 at ss_cold) | extracted core and filter, adc, adc_dc, worst at ff_hot |
+| Raw gain error | reported | -0.83 to +0.03 % | extracted core and filter, adc, adc_dc |
+| Noise, kT/C and comparator, at 105 C | at most 300 uV | 273.5 uV at tt, 258.6 at ss_cold, 291.3 at ff_hot | schematic of the OTA, CMFB, bias and comparator with the extracted filter, adc, noise (the bench holds no integrator) |
+| Comparator noise at 105 C | at most 200 uV | 47.1 to 64.5 uV | as above, adc, noise |
+| Averaging fraction of the autozero (project row) | at most 1/16 | 0.041 to 0.043 | as above, adc, noise |
+| OTA DC gain, loaded | at least 66 dB | 79.2 to 81.6 dB, worst at ff_hot | extracted core and filter, adc, ota_loop |
+| Differential phase margin | at least 55 deg | 78.1 to 78.7 deg, worst at tt | extracted core and filter, adc, ota_loop |
+| CMFB phase margin | at least 55 deg | 56.4 to 61.3 deg, worst at ff_hot | extracted core and filter, adc, ota_loop |
+| Differential phase margin of the drawn core | at least 55 deg | 76.2 to 78.1 deg, worst at tt | extracted core and filter, fed with the bias cell's currents from ideal sources 15 % below and above, integrator, ota_loop |
+| Halving ratio of C1 and C2 (project row, stretch) | 0.1 % target | 0.077 % at tt, 0.163 % at ss_cold, 0.086 % at ff_hot | extracted core and filter with the bias cell as schematic, integrator, halving |
+| Analog power at 500 kS/s | at most 700 uW | 661.1 uW | extracted core and filter, adc, adc_wake, tt |
+| Analog current in power-down | at most 5 uA | 1.82 uA | extracted core and filter, adc, adc_pd, ff_hot |
+| First code after wake-up against the settled code | at most 2 LSB | **3 to 7 LSB, not met** after three recorded attempts | extracted core and filter, adc, adc_wake, worst at ss_cold |
+| Wake-up to the first valid code | at most 5 us | 4.26 us | extracted core and filter, adc, adc_wake |
+| OTA offset after autozero, 3 sigma of 30 | within 0.5 mV | -0.112 to -0.053 mV | extracted core and filter, adc, ota_offset, tt |
+| Whole-ADC offset after autozero (stretch) | within 12 LSB | -7.0 to +5.4 LSB (samples from -3.5 to +2.5 LSB) | extracted core and filter, adc, adc_offset, tt, 10 samples |
+| Bias start-up to 1 % | at most 1.5 us | 0.44 to 0.63 us, worst at ss_cold | schematic, adc, bias_start |
 | Model SNDR, model agreement, logic bench, flow | see the specification | not built yet | |
 
-The noise figures are estimates from .noise, because ngspice has no periodic noise analysis. The noise at ff_hot comes from a single run on the same OTA, CMFB and comparator (`signoff sim signoff/adc.toml noise --corner ff_hot`, 2026-12-25), and the OTA offset from `signoff sim signoff/adc.toml ota_offset --corner tt --samples 30` of the same day, before the whole-ADC configuration took the extracted core. The design notes record the three attempts that took the noise estimate from 615 to 293 uV at ff_hot, and what they cost.
+The noise figures are estimates from .noise, because ngspice has no periodic noise analysis. The design notes record the three attempts that took the noise estimate from 615 to 293 uV at ff_hot, and what they cost. The whole-ADC offset is set by the untrimmed comparator, and the extracted filter changes which random values each mismatch sample draws, so its ten samples differ from those of earlier runs.
 
 ## Pins
 
