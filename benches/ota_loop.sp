@@ -1,5 +1,8 @@
 ota_loop OTA and CMFB loop gain of the integrator core, broken at its output ports
 
+* The drawn core's deck is made from this one by tools/core_deck.py, which leaves
+* out the lines between *> NAME and *< NAME and takes in the *core: lines.
+
 * The operating point needs more Newton iterations than the default allows.
 .option itl1=1000
 
