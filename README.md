@@ -81,7 +81,7 @@ Run the tests, the project's layout rule script and the sign-off of both configu
 make check
 ```
 
-Both commands first install numpy, scipy, matplotlib and pytest into `.venv`, draw the integrator core and the comparator filter into `build/gds/`, and make the core's loop deck in `build/benches/`. Runs outside CI: `make crossings` (each block's shortest bench at the crossings of the specification's ranges), `make r3`, `make r10` and `make r11` (the design review's runs), and `make sw_boot`.
+Both commands first install numpy, scipy, matplotlib and pytest into `.venv`, draw the integrator core and the comparator filter into `build/gds/`, and make the core's loop deck in `build/benches/`. Runs outside CI: `make crossings` (each block's shortest bench at the crossings of the specification's ranges), `make r3`, `make r10` and `make r11` (the design review's runs), and `make sw_boot`. `make logic` runs the sequencer's Icarus testbench and reset test alone, which takes about a second.
 
 ## Repository
 
@@ -94,5 +94,5 @@ Both commands first install numpy, scipy, matplotlib and pytest into `.venv`, dr
 | `tools/` | netlisting and the measurement code of the benches |
 | `signoff/` | the sign-off configurations of the whole ADC and of the drawn integrator core, the locked limits and the pending list |
 | `layout/` | the Magic scripts that draw the integrator core and the comparator filter |
-| `tests/` | tests of the measurement code, the layout rule script and the switch bench; `tests/faults/` holds the planted faults that the sign-off applies to a copy |
+| `tests/` | tests of the measurement code, the layout rule script and the switch bench; `tests/logic/` holds the sequencer's testbench, its model of the analog part and its reset test; `tests/faults/` holds the planted faults that the sign-off applies to a copy |
 | `doc/` | design review, design notes and datasheet |
