@@ -49,7 +49,8 @@ module sar_logic_reset_tb;
     if (flags != '0) begin
       unknowns += $countones(flags);
       if (unknowns <= 40)
-        $display("FAIL at %0.3f ns %s: unknown outputs, EN_RST_H to READY %b, DOUT %b", $realtime, when, flags[14:1], dout);
+        $display("FAIL at %0.3f ns %s: unknown outputs, EN_RST_H to READY %b, DOUT %b", $realtime, when, flags[14:1],
+                 dout);
     end
   endtask
 
@@ -59,7 +60,8 @@ module sar_logic_reset_tb;
     check(clk ? "after a rising edge" : "after a falling edge");
   end
 
-  always @(en_rst_h, en_shr_l, en_smp, en_az, en_az_h, en_az4, en_int, en_fix, en_cmp_l, en_wake, en_park, dout, valid, ready)
+  always @(en_rst_h, en_shr_l, en_smp, en_az, en_az_h, en_az4, en_int, en_fix, en_cmp_l, en_wake, en_park, dout, valid,
+           ready)
     if ($realtime > 0) check("at an output change");
 
   // leave the comparator's output unknown in power-down, then feed it pseudo-random decisions

@@ -60,7 +60,8 @@ module sar_logic_tb;
   );
 
   // delay the enables by the logic's clock-to-output time, as in the transistor benches
-  assign #(Tcq) delayed = {en_rst_h, en_shr_l, en_smp, en_az, en_az_h, en_az4, en_int, en_fix, en_cmp_l, en_wake, en_park};
+  assign #(Tcq) delayed = {en_rst_h, en_shr_l, en_smp, en_az, en_az_h, en_az4, en_int, en_fix, en_cmp_l, en_wake,
+                           en_park};
 
   analog_model model (
       .clk(clk),
@@ -171,7 +172,8 @@ module sar_logic_tb;
   // catch a half-clock enable that moves in its own clock half, where the phase generator would pass a glitch
   always @(delayed[10] or delayed[6]) if (!pd && clk) fail("EN_RST_H or EN_AZ_H moved while CLK was high");
 
-  always @(delayed[9] or delayed[5] or delayed[2]) if (!pd && !clk) fail("EN_SHR_L, EN_AZ4 or EN_CMP_L moved while CLK was low");
+  always @(delayed[9] or delayed[5] or delayed[2])
+    if (!pd && !clk) fail("EN_SHR_L, EN_AZ4 or EN_CMP_L moved while CLK was low");
 
   // wait for the next load and compare its code
   task automatic expect_code(input int expected, input string label);
@@ -213,6 +215,7 @@ module sar_logic_tb;
   endfunction
 
   real inputs[$];
+  real offset;
 
   initial pd = 1'b1;
 
@@ -296,7 +299,8 @@ module sar_logic_tb;
       #7.0;
       pd = 1'b1;
       #(3 * Period);
-      wake((step + 0.5) * Period / 16.0, random_input(), $sformatf("a release %0.1f ns after the edge", (step + 0.5) * Period / 16.0));
+      offset = (step + 0.5) * Period / 16.0;
+      wake(offset, random_input(), $sformatf("a release %0.1f ns after the edge", offset));
     end
 
     $display("%0d codes compared", compared);
