@@ -1,0 +1,16 @@
+# Routing tracks on the cells' grid
+
+set block [ord::get_db_block]
+set dbu [$block getDbUnitsPerMicron]
+lassign [[lindex [$block getRows] 0] getOrigin] row_x row_y
+
+# Count the signal tracks from the first row, so that they meet the cells' pins.
+set x_pitch [expr {round(0.48 * $dbu)}]
+set y_pitch [expr {round(0.42 * $dbu)}]
+set x_offset [expr {($row_x % $x_pitch) / double($dbu)}]
+set y_offset [expr {($row_y % $y_pitch) / double($dbu)}]
+foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
+  make_tracks $layer -x_offset $x_offset -x_pitch 0.48 -y_offset $y_offset -y_pitch 0.42
+}
+make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28
+make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0
