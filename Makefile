@@ -73,7 +73,13 @@ check: test layout_rules signoff
 
 -include mk/*.mk
 
-# whole-ADC linearity with the sequencer's outputs delayed by 0.1 ns and by 2 ns, outside CI
+# whole-ADC linearity with the sequencer's outputs delayed by the routed block's shortest and
+# longest clock-to-output times, outside CI
 logic_delay: all
-	ADC_LOGIC_DELAY=0.1n signoff sim signoff/adc.toml adc_dc --corner tt --out build/logic_delay/short
-	ADC_LOGIC_DELAY=2n signoff sim signoff/adc.toml adc_dc --corner tt --out build/logic_delay/long
+	@mkdir -p build/logic_delay
+	env -u SIGNOFF_DIR python3 benches/flow.py | tee build/logic_delay/flow.txt
+	short=$$(sed -n 's/^tcq_min_ns = //p' build/logic_delay/flow.txt); \
+	long=$$(sed -n 's/^tcq_max_ns = //p' build/logic_delay/flow.txt); \
+	test -n "$$short" && test -n "$$long" || { echo "logic_delay: the flow printed no clock-to-output times"; exit 1; }; \
+	ADC_LOGIC_DELAY=$${short}n signoff sim signoff/adc.toml adc_dc --corner tt --out build/logic_delay/short && \
+	ADC_LOGIC_DELAY=$${long}n signoff sim signoff/adc.toml adc_dc --corner tt --out build/logic_delay/long

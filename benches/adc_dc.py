@@ -5,9 +5,15 @@ import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "model"))
 import adcbench  # noqa: E402
 import adcmeas  # noqa: E402
+import blockparams  # noqa: E402
+import noisesum  # noqa: E402
+import sar_model  # noqa: E402
+from spicetext import NetlistError  # noqa: E402
 
 POINTS_V = [-0.49, -0.35, -0.21, -0.07, 0.07, 0.21, 0.35, 0.49]
 
@@ -60,7 +66,29 @@ def main():
     for bit, value in enumerate(worst, start=1):
         print(f"sum_cm_bit{bit}_mv = {value:.2f}")
     print(f"sum_cm_dev_max_mv = {max(abs(v) for v in worst):.2f}")
+
+    # The transient has no device noise, so the model converts the same points without noise.
+    try:
+        params = blockparams.parameters(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
+                                        os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_TEMP"]))
+        blockparams.write(params, Path(os.environ["SIGNOFF_DIR"]) / "model_parameters.json")
+        model_codes = sar_model.convert(params, POINTS_V, seed=1, noise=False)
+        difference = model_difference(codes, model_codes)
+    except (blockparams.BlockError, NetlistError, noisesum.NoiseOutputError, adcmeas.MeasurementError,
+            ValueError) as error:
+        print(f"adc_dc: model: {error}", file=sys.stderr)
+        return 1
+    for index, code in enumerate(model_codes, start=1):
+        print(f"model_code_{index} = {int(code)}")
+    print(f"model_diff_lsb = {difference}")
     return 0
+
+
+def model_difference(codes, model_codes):
+    """Largest difference between the transistors' codes and the model's, in LSB."""
+    if len(codes) != len(model_codes) or not len(codes):
+        raise adcmeas.MeasurementError(f"{len(codes)} transistor codes against {len(model_codes)} model codes")
+    return max(abs(int(a) - int(b)) for a, b in zip(codes, model_codes))
 
 
 if __name__ == "__main__":

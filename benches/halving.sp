@@ -45,7 +45,7 @@ vac s_ac 0 0
 
 .control
 save v(xint.n1) v(xint.n2) v(xint.n3) v(xint.n4) v(vcm) v(vrefp) v(vrefm)
-tran 0.1n 800n
+tran 1n 800n
 
 * sampled steps of C1 and the shared levels, about VCM
 let step_p = -1

@@ -467,54 +467,64 @@ def events(runs, measures, netlist, strobe_variance, comparator_uv, folder):
     }
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    cells = os.environ["SIGNOFF_NETLIST"]
+def estimate(folder, header, cells):
+    """Run every deck and return the shares in V rms, with the capacitances that scale them."""
     netlist = Path(cells).read_text()
 
     # The estimate rewrites the schematic's switches into each phase's states, so it
     # reads the integrator from its schematic netlist even where the core is drawn.
     schematic = ROOT / "build" / "xschem" / "integrator.spice"
     if not schematic.exists():
-        print(f"noise: no schematic netlist {schematic}, run make netlists", file=sys.stderr)
-        return 1
+        raise BenchError(f"no schematic netlist {schematic}, run make netlists")
     netlist += "\n" + schematic.read_text()
-    print("noise: estimate from .noise of each switching event at its phase's operating point, "
-          "on the integrator's schematic, not from a transient noise run", file=sys.stderr)
 
+    # run the comparator first, for its integration time
+    comparator_log = run_deck(folder, "comparator", comparator_deck(header, cells))
+    comparator_uv = printed(comparator_log, "comparator_uv")
+    tint = printed(comparator_log, "tint_ns") * 1e-9
+
+    # run one deck a phase
     runs = {}
     measures = {}
+    for name in DECKS:
+        found, measured = noisesum.read_log(run_deck(folder, name, deck(name, netlist, header, cells, tint)))
+        runs.update(found)
+        measures.update(measured)
+    check_operating_points(measures)
+    check_sources(runs, netlist)
+
+    # weigh and sum the shares
+    single = events(runs, measures, netlist, noisesum.measure(measures, "strobe_variance"), comparator_uv, folder)
+    values = noisesum.shares(single)
+    values.update({
+        "alpha": single["alpha"],
+        "aux_ratio": single["aux_ratio"],
+        "comparator_uv": comparator_uv,
+        "c_unit_f": noisesum.measure(measures, "c_unit_integrate"),
+        "int_ratio": cap_area(netlist, "xcintp") / cap_area(netlist, "xc2"),
+    })
+    return values
+
+
+def main():
+    print("noise: estimate from .noise of each switching event at its phase's operating point, "
+          "on the integrator's schematic, not from a transient noise run", file=sys.stderr)
     try:
-        # run the comparator first, for its integration time
-        comparator_log = run_deck(folder, "comparator", comparator_deck(header, cells))
-        comparator_uv = printed(comparator_log, "comparator_uv")
-        tint = printed(comparator_log, "tint_ns") * 1e-9
-
-        # run one deck a phase
-        for name in DECKS:
-            found, measured = noisesum.read_log(run_deck(folder, name, deck(name, netlist, header, cells, tint)))
-            runs.update(found)
-            measures.update(measured)
-        check_operating_points(measures)
-        check_sources(runs, netlist)
-
-        # weigh and sum the shares
-        single = events(runs, measures, netlist, noisesum.measure(measures, "strobe_variance"), comparator_uv,
-                        folder)
-        values = noisesum.shares(single)
+        values = estimate(Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
+                          os.environ["SIGNOFF_NETLIST"])
     except (BenchError, NetlistError, noisesum.NoiseOutputError, ValueError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
 
-    print(f"noise: averaging fraction {single['alpha']:.4f}, auxiliary ratio {single['aux_ratio']:.4f}, "
-          f"largest share {noisesum.largest(values)}", file=sys.stderr)
-    print(f"averaging_fraction = {single['alpha']:.4f}")
+    shares = {name: values[name] for name in noisesum.SHARES}
+    print(f"noise: averaging fraction {values['alpha']:.4f}, auxiliary ratio {values['aux_ratio']:.4f}, "
+          f"largest share {noisesum.largest(shares)}", file=sys.stderr)
+    print(f"averaging_fraction = {values['alpha']:.4f}")
     for name in noisesum.SHARES:
         if name != "comparator":
             print(f"share_{name}_uv = {values[name] * 1e6:.2f}")
     print(f"comparator_uv = {values['comparator'] * 1e6:.2f}")
-    print(f"total_uv = {noisesum.total(values) * 1e6:.2f}")
+    print(f"total_uv = {noisesum.total(shares) * 1e6:.2f}")
     return 0
 
 
