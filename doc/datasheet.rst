@@ -1,14 +1,54 @@
 boxwood-sar datasheet
 =====================
 
-boxwood-sar is a 10-bit, 500 kS/s successive-approximation ADC on IHP SG13G2, built from sg13_lv devices for AVDD and DVDD of 1.08 to 1.32 V and -40 to 105 C. Its DAC is a fully differential switched-capacitor integrator with four equal 5 pF units, so the input capacitance is one 5 pF unit on each input pin during sampling. The reference (VREFP, VREFM, VCM) and the 12 MHz clock come from the board.
+boxwood-sar is a 10-bit, 500 kS/s successive-approximation ADC on IHP SG13G2. It is delivered as a hard macro built from sg13_lv devices and runs from AVDD and DVDD of 1.08 to 1.32 V over -40 to 105 C. Its DAC is a fully differential switched-capacitor integrator with four equal 5 pF units. The references halve by charge sharing at every bit, and the OTA integrates each step onto a 5 pF capacitor. The OTA is autozeroed at every sample, and the stored correction is averaged over many conversions. The input capacitance is one 5 pF unit on each input pin during sampling. You supply the references (VREFP, VREFM, VCM) and the 12 MHz clock from the board.
 
-Operation
----------
+Pins
+----
 
-A conversion takes 24 clocks. C2 and C4 sample the input while C1 and C3 sample the references, and the OTA autozeroes onto CA. The input is integrated over two clocks for the first decision. Each of the nine following bit cycles resets C2 and C4, shares the charge of C1 and C3 with them, and integrates the result with the sign of the previous decision, so the steps are 0.26 V, 0.13 V and so on down to one LSB of 1.016 mV. The comparator decides half a clock after each integration. The code of a conversion is loaded onto DOUT at clock 2 of the next one, with a one-clock VALID pulse at every load.
+.. list-table::
+   :header-rows: 1
 
-.. list-table:: Timing
+   * - Pin
+     - Direction
+     - Description
+   * - AVDD, AVSS
+     - supply
+     - analog supply (1.08 to 1.32 V) and ground
+   * - DVDD, DVSS
+     - supply
+     - sequencer, phase generator and switch drivers (1.08 to 1.32 V)
+   * - VINP, VINM
+     - input
+     - differential input, 1.0 Vpp full scale, common mode VCM plus or minus 50 mV
+   * - VREFP, VREFM
+     - input
+     - VCM + 0.26 V and VCM - 0.26 V, symmetric about VCM within 10 mV
+   * - VCM
+     - input
+     - 0.6 V
+   * - CLK
+     - input
+     - 12 MHz conversion clock
+   * - PD
+     - input
+     - power-down, active high, asserted asynchronously and released synchronously
+   * - DOUT[9:0]
+     - output
+     - offset-binary code (512 at zero differential input)
+   * - VALID
+     - output
+     - one-clock strobe at every load of DOUT
+   * - READY
+     - output
+     - high from the first valid code after PD is released
+
+Timing of one conversion
+------------------------
+
+A conversion takes 24 clocks, and conversions follow each other without a gap. C2 and C4 sample the input while C1 and C3 sample the references, and the OTA autozeroes onto CA. The input is integrated over two clocks for the first decision. Each of the nine following bit cycles resets C2 and C4, shares the charge of C1 and C3 with them, and integrates the result with the sign of the previous decision. The steps are therefore 0.26 V, 0.13 V and so on down to one LSB of 1.016 mV. The comparator decides half a clock after each integration, at the falling edge of CLK, and the sequencer registers the bit at the next rising edge.
+
+.. list-table:: Clocks of one conversion
    :header-rows: 1
 
    * - Clock
@@ -26,99 +66,369 @@ A conversion takes 24 clocks. C2 and C4 sample the input while C1 and C3 sample 
    * - 8 to 24, even
      - integration with the sign of the previous decision
 
-Power-down
-----------
+.. image:: plots/conversion_timing.png
 
-PD high stops the bias, the OTA and the comparator, holds the sequencer in reset and parks every capacitor plate on AVSS or VCMI. After PD falls, the sequencer synchronises the release, waits 24 clocks while the first autozero writes CS directly, and then converts continuously. Hold PD high while the supplies rise, because PD is the only reset.
+The figure is drawn by ``make timing_plot`` (``tools/timing_plot.py``), which runs the sequencer ``rtl/sar_logic.sv`` in Icarus Verilog with a fixed decision stream for the code 0x2D5 and reads back the VCD. The upper strip shows the wake-up after PD is released. The lower part shows the first conversion after the wake-up (clocks 1 to 24) and clocks 1 and 2 of the next one. The enables are those at the sequencer's outputs. The phase generator gates the high-half enables (EN_RST_H, EN_AZ_H) with CLK high and the low-half enables (EN_SHR_L, EN_CMP_L) with CLK low, and it adds the non-overlap and bottom-plate delays, so the switches move a few nanoseconds after the edges shown. DOUT reads 000 in this conversion because it is the first after the wake-up.
+
+Output timing
+~~~~~~~~~~~~~
+
+The code of a conversion is complete at clock 1 of the next one. It is loaded onto DOUT at the rising edge that starts clock 2 of the next conversion, and VALID is high for exactly that clock. DOUT then holds for 24 clocks until the next load. VALID pulses at every load, whatever the code. The input is sampled at the rising edge that ends clock 2, when EN_SMP falls, so the code appears on DOUT 23 clocks (1.92 us) after its sampling instant.
+
+To capture the code, register DOUT at the rising edge of CLK at which VALID is high (the edge that starts clock 3). DOUT is then stable for a whole clock before that edge and 23 clocks after it. DOUT, VALID and READY change after the rising edge of CLK by the sequencer's clock-to-output time.
+
+Clock requirements
+~~~~~~~~~~~~~~~~~~
+
+CLK must run at 12 MHz for 500 kS/s. Both halves of the clock carry phases (reset in the high half, share and strobe in the low half), so the characteristics below hold for a 50 % duty cycle. The whole-ADC benches drive CLK at 12 MHz with 50 % duty cycle and 0.5 ns edges through 50 ohm. Other frequencies and duty cycles have not been simulated. CLK must run while PD is released, because the release passes through two flip-flops on CLK.
+
+Power-up and power-down
+-----------------------
+
+PD is the only reset. You must hold PD high while AVDD and DVDD rise, and release it only when the supplies, the references and CLK are stable. While PD is high, the bias, the OTA and the comparator are off, the sequencer is held in reset, and every capacitor plate is parked on AVSS or VCMI.
+
+.. list-table:: Outputs while PD is high
+   :header-rows: 1
+
+   * - Output
+     - State
+   * - DOUT[9:0]
+     - 0
+   * - VALID
+     - low
+   * - READY
+     - low
+
+After PD falls, the sequencer counts rising edges of CLK from edge 1, the first edge after the release.
+
+#. Edges 1 and 2 pass the release through two synchronising flip-flops.
+#. From edge 3 the sequencer waits 24 clocks (EN_WAKE high). The bias and the OTA settle, and the first autozero writes CA and CS together, so the storage capacitors start from a fresh correction.
+#. The first conversion starts at edge 27 and the second at edge 51.
+#. At edge 52 the code of the first conversion is loaded onto DOUT, VALID pulses and READY rises.
+
+READY and the first VALID therefore come 4.25 to 4.33 us after PD falls, depending on where PD falls within the clock period. READY stays high until PD is asserted again.
+
+Note that the first code after a wake-up does not meet the specification's 2 LSB against the settled code. On the extracted core it is 5 LSB away at tt, 7 LSB at ss_cold and 3 LSB at ff_hot, because the first autozero leaves CS away from the fixed point of the averaged autozero. The error decays as the averaged autozero converges over the following conversions, but the number of conversions until the code is within 2 LSB has not been measured. If your application needs codes within 2 LSB right after a wake-up, discard the first codes after each release of PD and find how many in your own system.
+
+PD can be asserted at any time. It acts at once without waiting for CLK, and the conversion in progress is lost. CLK may keep running in power-down. The power-down current in the table below was measured with CLK running.
 
 Characteristics
 ---------------
 
-Each figure names whether it comes from the schematic or the extracted integrator core and which bench made it. The integrator core is drawn (``layout/integrator.tcl``) and its schematic carries no wire-load estimates. A range spans the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 105 C); a single figure is the worst corner unless a corner is named.
+The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, ss devices, wcs passives) and ff_hot (1.32 V, 105 C, ff devices, bcs passives). Minimum and Maximum span the corners that the row is run at, and Typical is the tt figure. A single figure goes in the column that the specification limits. A dash means that no figure is quoted for that column.
+
+The Source column says what was simulated. Extracted core means the whole ADC with the integrator core and the comparator filter from their extracted layouts, and the bias cell and the comparator as schematics. Schematic means the OTA, CMFB, bias cell and comparator as schematics with the extracted filter. The sign-off run is the local run of ``signoff run signoff/adc.toml -j 4`` on 2026-12-25 on the design of commit 2f8c065, together with ``signoff run signoff/integrator.toml`` on the same design. The noise rows are run at 105 C with the process and supply of each corner, and their figures are estimates from .noise, because ngspice has no periodic noise analysis.
 
 .. list-table::
    :header-rows: 1
 
    * - Parameter
      - Specification
-     - Result
-     - Bench
+     - Minimum
+     - Typical
+     - Maximum
+     - Source
+     - Run
    * - Resolution
+     - 10 bits
      - -
      - 10 bits
-     - by design
+     - -
+     - design
+     - -
    * - Conversion rate
+     - 500 kS/s
      - -
      - 500 kS/s, 24 clocks of 12 MHz
-     - by design
-   * - Input range
      - -
-     - 1.0 Vpp differential, LSB 1.016 mV
-     - by design
-   * - INL, eight DC inputs, straight-line fit
-     - at most 1.5 LSB at tt, 3 LSB at every corner
-     - 0.464 to 0.929 LSB, worst at ff_hot
-     - extracted core, adc_dc, every corner
+     - design
+     - -
+   * - Input range
+     - 1.0 Vpp differential
+     - -
+     - 1.0 Vpp, LSB 1.016 mV
+     - -
+     - design
+     - -
+   * - INL, eight DC inputs, straight-line fit, at tt
+     - at most 1.5 LSB
+     - -
+     - 0.464 LSB
+     - -
+     - extracted core
+     - sign-off run, adc_dc
+   * - INL, eight DC inputs, straight-line fit, every corner
+     - at most 3 LSB
+     - 0.464 LSB (tt)
+     - 0.464 LSB
+     - 0.929 LSB (ff_hot), 0.726 LSB at ss_cold
+     - extracted core
+     - sign-off run, adc_dc
    * - Gain error, raw
      - reported
-     - -0.86 to +0.03 %
-     - extracted core, adc_dc, every corner
+     - -0.83 %
+     - -
+     - +0.03 %
+     - extracted core
+     - sign-off run, adc_dc
    * - Offset, raw
      - reported
-     - -1.6 to -1.3 LSB
-     - extracted core, adc_dc, every corner
-   * - Offset after autozero, 3 sigma of 10 mismatch samples
-     - within 12 LSB (stretch)
-     - -0.5 to +0.5 LSB
-     - extracted core, adc_offset, tt
-   * - Input-referred noise at 105 C, estimate from .noise
+     - -1.6 LSB
+     - -
+     - -1.3 LSB
+     - extracted core
+     - ``signoff run signoff/adc.toml`` of 2026-12-25 on commit 34fd839, adc_dc
+   * - Whole-ADC offset after autozero, comparator untrimmed, 3 sigma of 10 mismatch samples (stretch)
+     - within 12 LSB
+     - -7.0 LSB
+     - -
+     - +5.4 LSB
+     - extracted core
+     - sign-off run, adc_offset, tt
+   * - Input-referred noise, kT/C and comparator, at 105 C, estimated from .noise
      - at most 300 uV
-     - 258.6 uV at ss_cold, 291.3 uV at ff_hot
-     - schematic, noise, worst at ff_hot
-   * - Comparator noise at 105 C, estimate from .noise
+     - 258.6 uV (ss_cold)
+     - 273.5 uV
+     - 291.3 uV (ff_hot)
+     - schematic
+     - ``signoff sim signoff/adc.toml noise`` at each corner, 2026-12-25, on commit 2f8c065 with the noise bench mended
+   * - Comparator share of the noise at 105 C, estimated from .noise
      - at most 200 uV
-     - 47 to 65 uV
-     - schematic, noise, worst at ff_hot
-   * - Wake-up from PD release to the first valid code
+     - 47.1 uV
+     - -
+     - 64.5 uV
+     - schematic
+     - as above
+   * - Averaging fraction of the autozero (project row)
+     - at most 1/16
+     - 0.041
+     - -
+     - 0.043
+     - schematic
+     - as above
+   * - OTA DC gain, loaded by the integrator
+     - at least 66 dB
+     - 79.2 dB (ff_hot)
+     - -
+     - 81.6 dB
+     - extracted core
+     - sign-off run, ota_loop
+   * - OTA differential phase margin
+     - at least 55 deg
+     - 78.1 deg (tt)
+     - 78.1 deg
+     - 78.7 deg
+     - extracted core
+     - sign-off run, ota_loop
+   * - CMFB phase margin
+     - at least 55 deg
+     - 56.4 deg (ff_hot)
+     - -
+     - 61.3 deg
+     - extracted core
+     - sign-off run, ota_loop
+   * - Differential phase margin of the drawn core, bias currents 15 % below and above
+     - at least 55 deg
+     - 76.2 deg (tt)
+     - 76.2 deg
+     - 78.1 deg
+     - extracted core
+     - sign-off run, signoff/integrator.toml, ota_loop
+   * - Halving ratio error of C1 and C2 (project row, stretch)
+     - 0.1 %
+     - 0.077 % (tt)
+     - 0.077 %
+     - 0.163 % (ss_cold)
+     - extracted core, bias cell as schematic
+     - sign-off run, signoff/integrator.toml, halving
+   * - OTA input offset after autozero, 3 sigma of 30 mismatch samples
+     - within 0.5 mV
+     - -0.112 mV
+     - -
+     - -0.053 mV
+     - extracted core
+     - sign-off run, ota_offset, tt
+   * - OTA input offset before autozero, 3 sigma of 30 mismatch samples
+     - reported
+     - -
+     - -
+     - -
+     - extracted core
+     - not quoted from the sign-off run
+   * - Analog power at 500 kS/s, tt
+     - at most 700 uW
+     - -
+     - 661.1 uW
+     - -
+     - extracted core
+     - sign-off run, adc_wake
+   * - AVDD current in power-down, ff_hot
+     - at most 5 uA
+     - -
+     - -
+     - 1.82 uA
+     - extracted core
+     - sign-off run, adc_pd
+   * - Wake-up, PD release to the first valid code
      - at most 5 us
+     - -
+     - -
      - 4.26 us
-     - extracted core, adc_wake, every corner
+     - extracted core
+     - sign-off run, adc_wake
    * - First code after wake-up against the settled code, 3 mV OTA offset
      - at most 2 LSB
-     - 3 to 7 LSB, not met (2 LSB at tt on the schematic)
-     - extracted core, adc_wake, worst at ss_cold
-   * - AVDD power at 500 kS/s
-     - at most 700 uW at tt
-     - 660.6 uW
-     - extracted core, adc_wake, tt
-   * - AVDD current in power-down
-     - at most 5 uA at ff_hot
-     - 1.82 uA
-     - extracted core, adc_pd, ff_hot
-   * - OTA DC gain, loaded
-     - at least 66 dB
-     - 79.2 to 81.6 dB, worst at ff_hot
-     - extracted core, ota_loop
-   * - OTA phase margin, differential / CMFB
-     - at least 55 deg
-     - 78.1 / 56.3 deg, worst at tt and ff_hot
-     - extracted core, ota_loop
-   * - OTA offset after autozero, 3 sigma of 30
-     - within 0.5 mV
-     - -0.037 to +0.036 mV
-     - schematic, single ota_offset run, tt
+     - 3 LSB (ff_hot)
+     - 5 LSB
+     - 7 LSB (ss_cold), **not met**
+     - extracted core
+     - sign-off run, adc_wake
    * - Bias start-up to 1 %
      - at most 1.5 us
-     - 0.36 to 0.57 us at the crossings
-     - schematic, make crossings
+     - 0.44 us
+     - -
+     - 0.63 us (ss_cold)
+     - schematic
+     - sign-off run, bias_start
+   * - Model SNDR, full-scale input near Nyquist, ss_cold, 10 mismatch samples
+     - at least 56 dB (58 dB stretch)
+     - FILL: model.sndr_db minimum
+     - -
+     - FILL: model.sndr_db maximum
+     - model
+     - FILL: run of model.sndr_db
+   * - Model ENOB, same input
+     - reported
+     - FILL: model.enob minimum
+     - -
+     - FILL: model.enob maximum
+     - model
+     - FILL: run of model.enob
+   * - Model SFDR, same input
+     - reported
+     - FILL: model.sfdr_db minimum
+     - -
+     - FILL: model.sfdr_db maximum
+     - model
+     - FILL: run of model.sfdr_db
+   * - Model DNL, code density of a ramp
+     - reported
+     - -
+     - FILL: model.dnl_max_lsb at tt
+     - FILL: model.dnl_max_lsb worst corner
+     - model
+     - FILL: run of model.dnl_max_lsb
+   * - Model INL, code density of a ramp, end-point
+     - reported
+     - -
+     - FILL: model.inl_max_lsb at tt
+     - FILL: model.inl_max_lsb worst corner
+     - model
+     - FILL: run of model.inl_max_lsb
+   * - Model codes against the transistor codes, eight DC inputs, every corner
+     - at most 1.5 LSB
+     - -
+     - FILL: adc_dc.model_diff_lsb at tt
+     - FILL: adc_dc.model_diff_lsb worst corner
+     - model and extracted core
+     - FILL: run of adc_dc.model_diff_lsb
+   * - Failures of the sequencer's testbench around the ADC model
+     - 0
+     - -
+     - FILL: logic.failures
+     - -
+     - RTL in Icarus
+     - FILL: run of logic.failures
+   * - Unknown outputs in the sequencer's reset test
+     - 0
+     - -
+     - FILL: logic.reset_unknowns
+     - -
+     - RTL in Icarus
+     - FILL: run of logic.reset_unknowns
+   * - Routing and DRC violations of the routed sequencer
+     - 0
+     - -
+     - FILL: flow.violations
+     - -
+     - routed sequencer
+     - FILL: run of flow.violations
+   * - Setup slack, 5 % derate, slow and fast corner
+     - at least 0 ns
+     - FILL: flow.setup_slack_slow_ns
+     - -
+     - FILL: flow.setup_slack_fast_ns
+     - routed sequencer
+     - FILL: run of flow.setup_slack_slow_ns and flow.setup_slack_fast_ns
+   * - Hold slack, 5 % derate, slow and fast corner
+     - at least 0 ns
+     - FILL: flow.hold_slack_fast_ns
+     - -
+     - FILL: flow.hold_slack_slow_ns
+     - routed sequencer
+     - FILL: run of flow.hold_slack_slow_ns and flow.hold_slack_fast_ns
+   * - Clock-to-output of the sequencer's enables
+     - reported
+     - FILL: flow.tcq_min_ns
+     - -
+     - FILL: flow.tcq_max_ns
+     - routed sequencer
+     - FILL: run of flow.tcq_min_ns and flow.tcq_max_ns
 
-Figures without a named single run come from a local run of ``signoff run signoff/adc.toml`` on 2026-12-25 on the design of commit 34fd839, whose whole-ADC benches simulate the extracted integrator core. The single runs are ``signoff sim signoff/adc.toml BENCH --corner CORNER`` runs named in the design notes. The noise at ff_hot comes from ``signoff sim signoff/adc.toml noise --corner ff_hot`` and the OTA offset from ``signoff sim signoff/adc.toml ota_offset --corner tt --samples 30``, both of 2026-12-25 on the same OTA, CMFB and comparator.
+The raw offset comes from the earlier sign-off run on commit 34fd839, which simulated the extracted core without the drawn comparator filter, because the figures quoted from the run on commit 2f8c065 do not include it. The whole-ADC offset is set by the untrimmed comparator, and its ten samples ranged from -3.5 to +2.5 LSB. The run noted for each figure is the only source of that figure, and each CI run prints every figure again.
 
-Curves
-------
+What is not met
+---------------
+
+These rows are unmet and stay among the open items of the sign-off. The best figure of each is given. The crossings are the corners that the specification's ranges allow beyond tt, ss_cold and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Best figure
+   * - First code after wake-up against the settled code, extracted core
+     - at most 2 LSB
+     - 5 LSB at tt, 7 LSB at ss_cold and 3 LSB at ff_hot (sign-off run)
+   * - Voltage between two terminals of a bootstrapped switch
+     - at most 1.32 V at ff_hot
+     - 1.364 V at ff_hot
+   * - Boosted gate against the body of the bootstrapped switch devices
+     - the PDK's oxide rating of 1.65 V
+     - 1.99 V at ff_hot
+   * - CMFB phase margin at the crossings (``make crossings``, 2026-12-25, extracted core)
+     - at least 55 deg
+     - 54.25 deg at ff, 1.32 V, -40 C and 54.11 deg at ss, -40 C with bcs passives. No figure within 30 minutes at ff, 105 C with 1.08 V, nor with DVDD alone at 1.32 V.
+   * - Bootstrapped switch stress at the crossings (``make crossings``, 2026-12-25)
+     - 1.32 V between terminals, 1.65 V gate to body
+     - 1.474 V between two terminals at ss, -40 C with DVDD at 1.32 V, and 1.856 to 2.091 V gate to body at every crossing
+
+The wake-up error is explained in the design notes ("Wake-up error after the larger CS"). A trial that runs a closed-loop settling and a normal autozero at the end of the wake-up wait, and shields the CA and CS nodes in the core, gave 1 LSB at ff_hot and an unchanged first code at tt. It is not part of this design because the wake-up bench could not conclude its fixed point at tt and ss_cold with it.
+
+Plots
+-----
 
 .. image:: plots/dc_transfer.png
 
+DC transfer and its deviation from the straight-line fit, made by ``tools/datasheet_plots.py`` from the adc_dc waveforms at tt of ``signoff run signoff/adc.toml -j 6`` on 2026-12-24, on the first transistor circuit. It has not been made again for the present circuit.
+
 .. image:: plots/residue.png
 
-The plots are made by ``tools/datasheet_plots.py`` from the waveforms of the ``adc_dc`` run at tt in an earlier whole run of ``signoff run signoff/adc.toml -j 6`` on 2026-12-24, on the first transistor circuit; each plot's title names it. They have not been made again for the present circuit.
+Integrator outputs through one conversion, from the same run and tool as the DC transfer.
+
+.. image:: plots/model_linearity.png
+
+Model DNL and INL from the code density of a ramp, made by FILL: run of plots/model_linearity.png.
+
+.. image:: plots/model_spectrum.png
+
+Model spectrum of a full-scale tone near Nyquist at ss_cold, made by FILL: run of plots/model_spectrum.png.
+
+.. image:: plots/noise_shares.png
+
+Shares of the input-referred noise estimate at 105 C, made by FILL: run of plots/noise_shares.png.
+
+.. image:: plots/integrator_layout.png
+
+The drawn integrator core, made by ``make layout_png`` from the GDS that ``layout/integrator.tcl`` draws, committed with commit 34fd839. The core's GDS has not changed since.
