@@ -469,14 +469,12 @@ def events(runs, measures, netlist, strobe_variance, comparator_uv, folder):
 
 def estimate(folder, header, cells):
     """Run every deck and return the shares in V rms, with the capacitances that scale them."""
-    netlist = Path(cells).read_text()
-
     # The estimate rewrites the schematic's switches into each phase's states, so it
-    # reads the integrator from its schematic netlist even where the core is drawn.
+    # reads the integrator from its schematic netlist, ahead of any drawn core in the cells.
     schematic = ROOT / "build" / "xschem" / "integrator.spice"
     if not schematic.exists():
         raise BenchError(f"no schematic netlist {schematic}, run make netlists")
-    netlist += "\n" + schematic.read_text()
+    netlist = schematic.read_text() + "\n" + Path(cells).read_text()
 
     # run the comparator first, for its integration time
     comparator_log = run_deck(folder, "comparator", comparator_deck(header, cells))

@@ -104,3 +104,13 @@ def test_datasheet_reads_the_noise_shares(tmp_path):
     log.write_text("noise: ngspice failed on the integrate deck\n")
     with pytest.raises(ValueError):
         datasheet_plots.noise_shares(log)
+
+
+def test_noise_header_sets_105_c_once(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib models.lib mos_ss\n.temp -40\n.param vdd=1.08\n")
+    path = blockparams.noise_header(header, tmp_path)
+    assert Path(path).read_text() == ".lib models.lib mos_ss\n.temp 105\n.param vdd=1.08\n"
+    header.write_text(".lib models.lib mos_ss\n.param vdd=1.08\n")
+    with pytest.raises(blockparams.BlockError):
+        blockparams.noise_header(header, tmp_path)

@@ -16,6 +16,11 @@ sys.path.insert(0, str(ROOT / "benches"))
 PERIOD_S = 1e-6 / 12.0
 VREF_SPAN_V = 0.52
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+# The OTA's, switches' and comparator's noise shares come from the noise decks at 105 C, where
+# the noise bench estimates them for its row, at the corner's process and supply. At -40 C the
+# sample deck found no operating point.
+NOISE_TEMP_C = 105.0
+
 # the model needs the OTA's gain and crossover in integration alone
 LOOP_INTEGRATE = [("foreach config integrate hold autozero first", "  foreach config integrate")]
 FAILURES = ("error:", "aborted", "timestep too small", "no such", "no matching", "fatal")
@@ -121,6 +126,18 @@ def settling_error(ugf_hz, window_s=PERIOD_S):
     return math.exp(-2 * math.pi * ugf_hz * window_s)
 
 
+def noise_header(header, folder, temp_c=NOISE_TEMP_C):
+    """A copy of the header at the noise bench's temperature."""
+    lines = Path(header).read_text().splitlines()
+    temps = [index for index, line in enumerate(lines) if line.lower().startswith(".temp")]
+    if len(temps) != 1:
+        raise BlockError(f"the header {header} sets the temperature {len(temps)} times")
+    lines[temps[0]] = f".temp {temp_c:g}"
+    path = Path(folder) / "header_noise.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
 def parameters(folder, header, netlist_path, temp_c):
     """Run the block decks and return the model's parameters."""
     import noise
@@ -130,7 +147,7 @@ def parameters(folder, header, netlist_path, temp_c):
     offset = run_block(folder, "ota_offset", block_deck("ota_offset.sp", header, netlist_path))
     loop = run_block(folder, "ota_loop", block_deck("ota_loop.sp", header, netlist_path, LOOP_INTEGRATE))
     comparator = run_block(folder, "comparator_check", block_deck("comparator_check.sp", header, netlist_path))
-    shares = noise.estimate(Path(folder), header, netlist_path)
+    shares = noise.estimate(Path(folder), noise_header(header, folder), netlist_path)
 
     # The share also moves both halves' common mode by tens of mV, which the summing nodes
     # never see, so each half takes the differential ratio.
