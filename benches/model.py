@@ -15,7 +15,7 @@ from spicetext import NetlistError  # noqa: E402
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    seed = int(os.environ.get("SIGNOFF_SEED", "1"))
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     temp_c = float(os.environ["SIGNOFF_TEMP"])
 
     # set the parameters from this corner's and this sample's block decks

@@ -335,45 +335,45 @@ The Source column says what was simulated. Extracted core means the whole ADC wi
    * - Failures of the sequencer's testbench around the ADC model
      - 0
      - -
-     - FILL: logic.failures
+     - 0 of 109 codes and every timing check
      - -
      - RTL in Icarus
-     - FILL: run of logic.failures
+     - ``make logic``, 2026-12-25
    * - Unknown outputs in the sequencer's reset test
      - 0
      - -
-     - FILL: logic.reset_unknowns
+     - 0 in 630 checks
      - -
      - RTL in Icarus
-     - FILL: run of logic.reset_unknowns
+     - ``make logic``, 2026-12-25
    * - Routing and DRC violations of the routed sequencer
      - 0
      - -
-     - FILL: flow.violations
+     - 0
      - -
      - routed sequencer
-     - FILL: run of flow.violations
+     - ``make flow``, 2026-12-25
    * - Setup slack, 5 % derate, slow and fast corner
      - at least 0 ns
-     - FILL: flow.setup_slack_slow_ns
+     - 19.820 ns (slow)
      - -
-     - FILL: flow.setup_slack_fast_ns
+     - 20.350 ns (fast)
      - routed sequencer
-     - FILL: run of flow.setup_slack_slow_ns and flow.setup_slack_fast_ns
+     - ``make flow``, 2026-12-25
    * - Hold slack, 5 % derate, slow and fast corner
      - at least 0 ns
-     - FILL: flow.hold_slack_fast_ns
+     - 0.097 ns (fast)
      - -
-     - FILL: flow.hold_slack_slow_ns
+     - 0.373 ns (slow)
      - routed sequencer
-     - FILL: run of flow.hold_slack_slow_ns and flow.hold_slack_fast_ns
+     - ``make flow``, 2026-12-25
    * - Clock-to-output of the sequencer's enables
      - reported
-     - FILL: flow.tcq_min_ns
+     - 0.302 ns (fast)
      - -
-     - FILL: flow.tcq_max_ns
+     - 0.893 ns (slow)
      - routed sequencer
-     - FILL: run of flow.tcq_min_ns and flow.tcq_max_ns
+     - ``make flow``, 2026-12-25
 
 The raw offset comes from the earlier sign-off run on commit 34fd839, which simulated the extracted core without the drawn comparator filter, because the figures quoted from the run on commit 2f8c065 do not include it. The whole-ADC offset is set by the untrimmed comparator, and its ten samples ranged from -3.5 to +2.5 LSB. The run noted for each figure is the only source of that figure, and each CI run prints every figure again.
 

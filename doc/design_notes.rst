@@ -159,7 +159,7 @@ On 2026-12-25 the stall came back at tt, in ``adc_wake``'s first run at 10.094 u
 
 In the local sign-off run of 2026-12-25 on the design with the drawn filter, the first attempt stalled in ``adc_dc`` at ss_cold (2.433 us) and tt (13.09 us) and in ``adc_wake`` at tt (4.265 us). The ss_cold deck stops within two minutes, so it served for three more trials at reltol 1e-3, run to 3 us. The emitter was steady at 0.819137 V over the last 10 ns before the stop, and the steps had been growing from 0.3 to 1.9 ns, so nothing moved at the pnp. A copy of the kit's pnp model without its base, emitter and collector resistances ran past that point, and so did the unchanged deck with ``abstol=1e-10``. The tt deck with ``abstol=1e-10`` then stopped earlier, at 4.431 us, so neither change is a cure, and the cause is still not found. The pnp is named because it is the only device with a convergence test of its own, and a Newton iteration that fails elsewhere may be reported on it. The repeat at reltol 1e-4 stays the fallback.
 
-A second set of trials looked at the linear solver. ngspice 45 factors the matrix with Sparse 1.3 unless told otherwise. A copy of the ss_cold ``adc_dc`` deck stopped at 2.43349 us after 64 s with Sparse at its default pivot threshold (``pivrel`` 1e-3). With ``pivrel`` 0.1 the same deck ran past that point and stopped at 16.10 us instead, and with ``.option klu`` it ran all 22.5 us and gave the codes 32, 169, 305, 442, 578, 715, 852 and 989. The tt deck with KLU then stopped at 13.0903 us, the moment at which the sign-off's tt run had stopped with Sparse. So the solver's round-off moves the stall but does not cause it, and KLU was not adopted.
+A second set of trials looked at the linear solver. ngspice 45 factors the matrix with Sparse 1.3 unless told otherwise. A copy of the ss_cold ``adc_dc`` deck stopped at 2.43349 us after 64 s with Sparse at its default pivot threshold (``pivrel`` 1e-3). With ``pivrel`` 0.1 the same deck ran past that point and stopped at 16.10 us instead, and with ``.option klu`` it ran all 22.5 us and gave the codes 32, 169, 305, 442, 578, 715, 852 and 989. The tt deck with KLU then stopped at 13.0903 us, the moment at which the sign-off's tt run had stopped with Sparse, and the ff_hot deck with KLU stopped at 16.094 us. So the solver's round-off moves the stall but does not cause it, and KLU was not adopted.
 
 Every stop so far lies 6 to 17 ns after a falling clock edge, while the comparator regenerates and the bit's share or reset draws its current from AVDD. ngspice's BJT convergence test compares the collector and base currents that the last Vbe predicts with the evaluated ones within reltol, so Vbe must settle within about reltol times VT between Newton iterations (20 to 26 uV at reltol 1e-3), where a node voltage may move 0.8 mV. The XSPICE bridges register no convergence items and the OSDI devices name themselves when they limit, so the pnp named in the message is the device that failed last. Why it keeps failing at steps of 1e-20 s, where its capacitances pin every node, is not found. The finding stays open in the pending list, and the repeat at reltol 1e-4 stays the fallback. Each run that stops keeps its first log as ``NAME.stalled.log``, and the bench says on its log that it repeated the run.
 
@@ -296,6 +296,13 @@ Noise bench details met on the way
 - The noise decks rebuild the integrator from its netlist, and after the OTA outputs and the feedback side became separate ports the CMFB's sense was left open there, which put the output common mode 0.6 V low. The decks now join FBP and FBM to the outputs, as ``adc_analog`` does.
 - With the comparator filter in place the autozero and reset decks lost their Newton operating points at ff_hot. ``.option itl1=1000`` and starting guesses for the filter's outputs bring them back; a deck whose operating point falls back to a transient one still fails.
 - The estimate rewrites the schematic's switches into each phase's states, so it cannot read an extracted netlist, whose devices are renumbered. The noise bench reads the integrator from its schematic netlist and lists only the schematic cells that it holds.
+
+Sequencer testbench, reset test and flow
+----------------------------------------
+
+The sequencer's testbench (``tests/logic/sar_logic_tb.sv``) runs ``rtl/sar_logic.sv`` against an ideal real-valued model of the integrator, driven only by the sequencer's enables, and compares 109 codes with the ideal converter's, among them both ends of the range and a third of an LSB either side of zero and of several bit transitions. It also checks VALID at every load with the decision held at 0 and at 1, READY after the wake-up wait, PD pulses of one clock and of 10 us, and PD released at 16 points across the clock period. ``make logic`` gave ``failures = 0`` and ``reset_unknowns = 0`` (630 checks) on 2026-12-25. The planted slip in the decision index gives 100 failures. The ideal model samples and autozeroes at once, so it cannot see a missing reset of C2 in clock 1 or a shortened autozero, which the transistor benches judge.
+
+``make flow`` takes the sequencer through the kit's stock OpenROAD flow at 12 MHz with a 5 % derate in about 80 s on two cores. On 2026-12-25 it routed with no violation, with setup slack of 19.820 ns at the slow corner (``sg13g2_stdcell_slow_1p08V_125C``) and 20.350 ns at the fast one (``sg13g2_stdcell_fast_1p32V_m40C``), and hold slack of 0.373 and 0.097 ns. The outputs must settle a quarter period after their launching edge, which sets the setup slack. PD is false-pathed because every register it clears loads its own reset value while the synchroniser still holds the sequencer in park. Both corners share the flow's one nominal RC extraction, and the flow's KLayout DRC was not run. The routed outputs that drive the phase generator switch 0.302 ns (fast) to 0.893 ns (slow) after the clock.
 
 Run times
 ---------

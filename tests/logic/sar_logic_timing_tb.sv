@@ -22,25 +22,7 @@ module sar_logic_timing_tb;
 
   always #(Period / 2.0) clk = ~clk;
 
-  sar_logic dut (
-      .clk(clk),
-      .pd(pd),
-      .dec(dec),
-      .en_rst_h(en_rst_h),
-      .en_shr_l(en_shr_l),
-      .en_smp(en_smp),
-      .en_az(en_az),
-      .en_az_h(en_az_h),
-      .en_az4(en_az4),
-      .en_int(en_int),
-      .en_fix(en_fix),
-      .en_cmp_l(en_cmp_l),
-      .en_wake(en_wake),
-      .en_park(en_park),
-      .dout(dout),
-      .valid(valid),
-      .ready(ready)
-  );
+  sar_logic dut (.*);
 
   // restart the decision stream at every first-bit integration, the next code on each
   always @(posedge en_fix) begin

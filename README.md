@@ -61,11 +61,11 @@ The noise figures are estimates from .noise, because ngspice has no periodic noi
 | VALID | output | one-clock strobe at every load of DOUT |
 | READY | output | high from the first valid code after PD is released |
 
-PD is the only reset. Hold PD high while the supplies rise, and release it only after the supplies and CLK are stable. After the release the sequencer waits 24 clocks, during which the first autozero writes the storage capacitors, and then converts continuously. The first code marked valid arrives about 4.2 us after the release.
+PD is the only reset. Hold PD high while the supplies rise, and release it only after the supplies and CLK are stable. After the release the sequencer waits 24 clocks, during which the first autozero writes the storage capacitors, and then converts continuously. The first code marked valid arrives at the 52nd rising clock edge after PD falls, 4.25 to 4.33 us after the release.
 
 ## Getting started
 
-The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45 with XSPICE and Icarus co-simulation, xschem, Magic, KLayout's Python module (named by `$PYTHON_EXE`), Icarus Verilog, GNU make and Python 3. The IHP SG13G2 kit must be under `$PDK_ROOT`. Only a run of `signoff` that ends in `SIGNOFF PASS` is signed off.
+The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45 with XSPICE and Icarus co-simulation, xschem, Magic, KLayout's Python module (named by `$PYTHON_EXE`), Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys (with `read_slang`), GNU make and Python 3. The IHP SG13G2 kit must be under `$PDK_ROOT`. Only a run of `signoff` that ends in `SIGNOFF PASS` is signed off.
 
 Convert four DC inputs at the typical corner and print each code as the simulation reaches it (two cores). It simulates the extracted core, as the sign-off does, which takes about twice the 4 minutes that the schematic took:
 
@@ -81,7 +81,7 @@ Run the tests, the project's layout rule script and the sign-off of both configu
 make check
 ```
 
-Both commands first install numpy, scipy, matplotlib and pytest into `.venv`, draw the integrator core and the comparator filter into `build/gds/`, and make the core's loop deck in `build/benches/`. Runs outside CI: `make crossings` (each block's shortest bench at the crossings of the specification's ranges), `make r3`, `make r10` and `make r11` (the design review's runs), and `make sw_boot`. `make logic` runs the sequencer's Icarus testbench and reset test alone, which takes about a second.
+Both commands first install numpy, scipy, matplotlib and pytest into `.venv`, draw the integrator core and the comparator filter into `build/gds/`, and make the core's loop deck in `build/benches/`. Runs outside CI: `make crossings` (each block's shortest bench at the crossings of the specification's ranges), `make r3`, `make r10` and `make r11` (the design review's runs), and `make sw_boot`. `make logic` runs the sequencer's Icarus testbench and reset test alone, which takes about a second. `make flow` takes the sequencer through the kit's stock OpenROAD flow into `build/flow` in about a minute and a half on two cores, and `make logic_delay` runs adc_dc at tt with the sequencer's outputs delayed by the routed block's shortest and longest clock-to-output times. `python3 model/run.py --params FILE --seed N --tone --ramp` runs the behavioural model alone on a parameter file, such as the `model_parameters.json` that the model bench writes into each run folder. `make timing_plot` draws the conversion waveform of the datasheet, and `python3 tools/datasheet_plots.py build/signoff/adc` draws its other plots from a sign-off run.
 
 ## Repository
 
@@ -90,6 +90,8 @@ Both commands first install numpy, scipy, matplotlib and pytest into `.venv`, dr
 | `cells/` | xschem schematics and symbols of the leaf blocks |
 | `netlist/` | `adc_analog.spice`, the hand-written level that connects the blocks |
 | `rtl/` | the SAR sequencer in SystemVerilog |
+| `model/` | the behavioural model of the conversion in Python |
+| `flow/` | the OpenROAD flow settings and constraints of the sequencer |
 | `benches/` | ngspice decks and the whole-ADC bench scripts |
 | `tools/` | netlisting and the measurement code of the benches |
 | `signoff/` | the sign-off configurations of the whole ADC and of the drawn integrator core, the locked limits and the pending list |
