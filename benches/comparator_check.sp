@@ -9,11 +9,13 @@ VCK clk_src 0 pulse(0 {dvdd} 50n 50p 50p 41.617n 83.333n)
 RCK clk_src clk 50
 
 * Change the inputs 5 ns after each falling edge. Strobes 0 to 6 are fixed cases, then
-* the difference ramps from -8 mV to +8 mV over 80 strobes to find the offset.
+* the difference ramps from -8 mV to +8 mV over 80 strobes and back to find the offset.
+* The mean of the two flips is the offset, and half their difference the hysteresis that
+* the last decisions leave on the inputs.
 VCM cm 0 pwl(0 0.6 430n 0.6 431n 0.45 513.3n 0.45 514.3n 0.75 596.7n 0.75 597.7n 0.6)
 VDIF dif 0 pwl(0 -0.25m 96.7n -0.25m 97.7n 0.25m 180n 0.25m 181n -0.25m
 + 263.3n -0.25m 264.3n 0.6 346.7n 0.6 347.7n -0.6 430n -0.6 431n 1m 513.3n 1m 514.3n -1m
-+ 596.7n -1m 597.7n -8.1m 7263.3n 7.9m)
++ 596.7n -1m 597.7n -8.1m 7263.3n 7.9m 13928.9n -8.1m)
 BINP inp_src 0 v=v(cm)+v(dif)/2
 BINM inm_src 0 v=v(cm)-v(dif)/2
 RINP inp_src inp 1k
@@ -27,7 +29,7 @@ CLM outm 0 5f
 
 .control
 save v(avdd) v(dvdd) v(clk) v(outp) v(outm) v(dif) i(vdd) i(vddd) v(xdut.y1) v(xdut.y2)
-tran 0.1n 7.3u
+tran 0.1n 13.95u
 
 * measure the levels
 meas tran vdd_now find v(avdd) at=10n
@@ -68,8 +70,15 @@ echo "both_set_mv = $&both_mv"
 
 * offset from the ramp
 meas tran flip when outp_offset=0 rise=1 from=600n
-let offset_mv = (-8.1e-3 + (flip - 5n - 597.7n)*16e-3/6665.6n)*1e3
+meas tran flop when outp_offset=0 fall=1 from=7300n
+let offset_up_mv = (-8.1e-3 + (flip - 5n - 597.7n)*16e-3/6665.6n)*1e3
+let offset_down_mv = (7.9e-3 - (flop - 5n - 7263.3n)*16e-3/6665.6n)*1e3
+let offset_mv = (offset_up_mv + offset_down_mv)/2
+let hysteresis_mv = (offset_up_mv - offset_down_mv)/2
+echo "offset_up_mv = $&offset_up_mv"
+echo "offset_down_mv = $&offset_down_mv"
 echo "offset_mv = $&offset_mv"
+echo "hysteresis_mv = $&hysteresis_mv"
 
 * measure the supply current, on average and once the decision has settled
 meas tran qa integ i(vdd) from=50n to=633.3n

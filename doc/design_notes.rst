@@ -297,6 +297,39 @@ Noise bench details met on the way
 - With the comparator filter in place the autozero and reset decks lost their Newton operating points at ff_hot. ``.option itl1=1000`` and starting guesses for the filter's outputs bring them back; a deck whose operating point falls back to a transient one still fails.
 - The estimate rewrites the schematic's switches into each phase's states, so it cannot read an extracted netlist, whose devices are renumbered. The noise bench reads the integrator from its schematic netlist and lists only the schematic cells that it holds.
 
+Behavioural model and its parameters
+------------------------------------
+
+The model (``model/sar_model.py``) follows the conversion half-circuit by half-circuit and takes every parameter from block decks of the same corner and, in a mismatch sample, of the same sample. ``tools/blockparams.py`` runs them for the model bench and for adc_dc, which compares the model's codes with the transistors' on its eight DC points with the model's noise off, because the transient is noiseless.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Deck
+   * - input gain, first DAC step, share ratio on the shared nodes, offset of the release and the bit-1 integration
+     - ``transfer.sp``: the integrator core, bias cell, filter and comparator through the converter's own front end (first autozero, sample, release, bit 1, reset, share, first step) at +0.25 V and -0.25 V
+   * - OTA gain and loop crossover (settling error over one clock)
+     - ``ota_loop.sp``, integrate configuration only
+   * - comparator offset
+     - ``comparator_check.sp``, the mean of a rising and a falling ramp
+   * - noise shares, unit capacitance
+     - the noise bench's decks at 105 C, at the corner's process and supply
+
+The model's DAC span is the first step over the share ratio and the input gain, so the model integrates the DAC with the gain that the core gives it relative to the input. At ss_cold on the extracted core (decks run by hand on 2026-12-25) the transfer deck gave an input gain of 0.99468, a first step of 260.505 mV and a share ratio of 0.50014, so the DAC sees 0.7 % more gain than the input. The coupling of SP to OM (23 fF) and of SM to OP (49 fF) in the drawn core adds 0.4 to 0.9 % to CINT, which is the size of the input's loss, but why the DAC step does not lose as much was not found. The transistors show the same in adc_dc at ss_cold (input gain 0.9945, first step 260.6 to 261.2 mV, read from the integrator output of that run).
+
+Model agreement took three attempts, each judged against adc_dc's codes at ss_cold on the extracted core (32, 169, 305, 442, 578, 716, 852, 989):
+
+1. The share ratio from the halving deck (0.49919) and the nominal span of 0.52 V gave 30, 168, 306, 445, 582, 721, 859, 998, up to 9 LSB apart. The model's gain was +0.29 % where the transistors' is -0.86 %.
+2. The span and ratio from the transfer deck brought the gain to -0.6 % and the difference to 4 LSB. The rest was the comparator offset of 2.64 mV that the comparator deck read at ss_cold.
+3. That reading came from a rising ramp alone. With a falling ramp as well the offset is -0.001 mV at tt and at ss_cold, and the 2.64 mV (0.42 mV at tt) is hysteresis that the last decisions leave on the comparator's inputs. With the mean offset the model gave 32, 168, 305, 442, 579, 716, 853, 990, within 1 LSB of the transistors.
+
+The model does not include the hysteresis. The halving deck still reads 0.49919 at ss_cold, against 0.50014 on the transfer deck's shared nodes. Starting the halving sequence 1.5 us later gave the same ratio to six digits, so VCMI's settling does not explain the difference, and it remains unexplained.
+
+With the parameters of attempt 3 (ss_cold, no mismatch) the model gives an SNDR of 58.98 dB, an ENOB of 9.505, an SFDR of 76.99 dB, and a DNL of 0.80 LSB and INL of 0.66 LSB from the code density of a ramp (computed on 2026-12-25 from the parameter file that these decks give). The model bench runs the decks again in each of its ten mismatch samples. The parameters of one run take about 17 CPU minutes at ss_cold, of which the transfer deck takes 8.5 and the loop deck 5.
+
+The planted share-switch slip lowers the share ratio. On the halving deck at ss_cold it read 0.49778 against 0.49919.
+
 Sequencer testbench, reset test and flow
 ----------------------------------------
 

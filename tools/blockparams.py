@@ -143,26 +143,34 @@ def parameters(folder, header, netlist_path, temp_c):
     import noise
 
     netlist = Path(netlist_path).read_text()
-    halving = run_block(folder, "halving", block_deck("halving.sp", header, netlist_path))
-    offset = run_block(folder, "ota_offset", block_deck("ota_offset.sp", header, netlist_path))
+    transfer = run_block(folder, "transfer", block_deck("transfer.sp", header, netlist_path))
     loop = run_block(folder, "ota_loop", block_deck("ota_loop.sp", header, netlist_path, LOOP_INTEGRATE))
     comparator = run_block(folder, "comparator_check", block_deck("comparator_check.sp", header, netlist_path))
     shares = noise.estimate(Path(folder), noise_header(header, folder), netlist_path)
 
-    # The share also moves both halves' common mode by tens of mV, which the summing nodes
-    # never see, so each half takes the differential ratio.
+    # The transfer deck runs the converter's own front end. Its share ratio at the nodes sets
+    # every step, and its first step against the input's gain sets the span that the DAC
+    # integrates, relative to the input, which the halving deck alone missed by 1 % at ss_cold.
+    gain = pick(transfer, "input_gain", "transfer")
+    ratio = pick(transfer, "share_ratio_nodes", "transfer")
+    span = pick(transfer, "first_step_mv", "transfer") * 1e-3 / (ratio * gain)
+
+    # The residue after bit 1 holds the offset of the release and of the bit's integration,
+    # with the integrator's inversion.
+    residual = -pick(transfer, "bit_offset_mv", "transfer") * 1e-3 / (2 * gain)
+
     c_unit = shares["c_unit_f"]
     params = {
         "temperature_k": temp_c + 273.15,
-        "vref_span_v": VREF_SPAN_V,
+        "vref_span_v": span,
         "c_unit_f": c_unit,
         "c_int_f": c_unit * shares["int_ratio"],
         "c_sum_f": summing_capacitance(netlist),
         "ota_gain": 10 ** (pick(loop, "gain_db_integrate", "ota_loop") / 20),
         "settling_error": settling_error(pick(loop, "ugf_mhz_integrate", "ota_loop") * 1e6),
-        "share_ratio_p": pick(halving, "ratio", "halving"),
-        "share_ratio_m": pick(halving, "ratio", "halving"),
-        "residual_offset_v": pick(offset, "vos_az_mv", "ota_offset") * 1e-3,
+        "share_ratio_p": ratio,
+        "share_ratio_m": ratio,
+        "residual_offset_v": residual,
         "comparator_offset_v": pick(comparator, "offset_mv", "comparator_check") * 1e-3,
         "comparator_noise_v": shares["comparator_uv"] * 1e-6,
         "ota_noise_integration_v": math.hypot(shares["ota"], shares["release"], shares["integration"]),
