@@ -292,46 +292,46 @@ The Source column says what was simulated. Extracted core means the whole ADC wi
      - sign-off run, bias_start
    * - Model SNDR, full-scale input near Nyquist, ss_cold, 10 mismatch samples
      - at least 56 dB (58 dB stretch)
-     - FILL: model.sndr_db minimum
+     - 58.98 dB (no mismatch)
      - -
-     - FILL: model.sndr_db maximum
+     - 58.98 dB (no mismatch)
      - model
-     - FILL: run of model.sndr_db
+     - model on the block decks at ss_cold without mismatch, 2026-12-25; each sign-off runs ten mismatch samples
    * - Model ENOB, same input
      - reported
-     - FILL: model.enob minimum
+     - 9.505
      - -
-     - FILL: model.enob maximum
+     - 9.505
      - model
-     - FILL: run of model.enob
+     - model on the block decks at ss_cold without mismatch, 2026-12-25; each sign-off runs ten mismatch samples
    * - Model SFDR, same input
      - reported
-     - FILL: model.sfdr_db minimum
+     - 76.99 dB
      - -
-     - FILL: model.sfdr_db maximum
+     - 76.99 dB
      - model
-     - FILL: run of model.sfdr_db
+     - model on the block decks at ss_cold without mismatch, 2026-12-25; each sign-off runs ten mismatch samples
    * - Model DNL, code density of a ramp
      - reported
      - -
-     - FILL: model.dnl_max_lsb at tt
-     - FILL: model.dnl_max_lsb worst corner
+     - -
+     - 0.80 LSB (ss_cold)
      - model
-     - FILL: run of model.dnl_max_lsb
+     - model on the block decks at ss_cold without mismatch, 2026-12-25; each sign-off runs ten mismatch samples
    * - Model INL, code density of a ramp, end-point
      - reported
      - -
-     - FILL: model.inl_max_lsb at tt
-     - FILL: model.inl_max_lsb worst corner
+     - -
+     - 0.66 LSB (ss_cold)
      - model
-     - FILL: run of model.inl_max_lsb
+     - model on the block decks at ss_cold without mismatch, 2026-12-25; each sign-off runs ten mismatch samples
    * - Model codes against the transistor codes, eight DC inputs, every corner
      - at most 1.5 LSB
      - -
-     - FILL: adc_dc.model_diff_lsb at tt
-     - FILL: adc_dc.model_diff_lsb worst corner
+     - -
+     - 1 LSB (ss_cold)
      - model and extracted core
-     - FILL: run of adc_dc.model_diff_lsb
+     - model as above against adc_dc at ss_cold, 2026-12-25; tt and ff_hot come from each sign-off run
    * - Failures of the sequencer's testbench around the ADC model
      - 0
      - -
@@ -419,15 +419,15 @@ Integrator outputs through one conversion, from the same run and tool as the DC 
 
 .. image:: plots/model_linearity.png
 
-Model DNL and INL from the code density of a ramp, made by FILL: run of plots/model_linearity.png.
+Model DNL and INL from the code density of a ramp at ss_cold, made by ``tools/datasheet_plots.py --parts model`` on 2026-12-25 from the parameters that the block decks gave on the extracted core at ss_cold without mismatch. The model's noise is on, so the DNL includes it.
 
 .. image:: plots/model_spectrum.png
 
-Model spectrum of a full-scale tone near Nyquist at ss_cold, made by FILL: run of plots/model_spectrum.png.
+Model spectrum of a full-scale tone near Nyquist at ss_cold, made by the same command from the same parameters.
 
 .. image:: plots/noise_shares.png
 
-Shares of the input-referred noise estimate at 105 C, made by FILL: run of plots/noise_shares.png.
+Shares of the input-referred noise estimate at 105 C, made by ``tools/datasheet_plots.py --parts noise`` on 2026-12-25 from ``signoff sim signoff/adc.toml noise`` at each corner.
 
 .. image:: plots/integrator_layout.png
 

@@ -328,7 +328,7 @@ The model does not include the hysteresis. The halving deck still reads 0.49919 
 
 With the parameters of attempt 3 (ss_cold, no mismatch) the model gives an SNDR of 58.98 dB, an ENOB of 9.505, an SFDR of 76.99 dB, and a DNL of 0.80 LSB and INL of 0.66 LSB from the code density of a ramp (computed on 2026-12-25 from the parameter file that these decks give). The model bench runs the decks again in each of its ten mismatch samples. The parameters of one run take about 17 CPU minutes at ss_cold, of which the transfer deck takes 8.5 and the loop deck 5.
 
-The planted share-switch slip lowers the share ratio. On the halving deck at ss_cold it read 0.49778 against 0.49919.
+The planted share-switch slip lowers the share ratio. On the transfer deck at ss_cold on its extracted core it gave a ratio of 0.49860 against 0.50014 and a first step of 259.68 mV against 260.51 mV, and the model's SNDR fell from 58.98 dB to 55.0 to 55.3 dB over five noise seeds without mismatch (run by hand on 2026-12-25). The halving deck read 0.49778 against 0.49919.
 
 Sequencer testbench, reset test and flow
 ----------------------------------------

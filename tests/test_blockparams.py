@@ -114,3 +114,15 @@ def test_noise_header_sets_105_c_once(tmp_path):
     header.write_text(".lib models.lib mos_ss\n.param vdd=1.08\n")
     with pytest.raises(blockparams.BlockError):
         blockparams.noise_header(header, tmp_path)
+
+
+def test_datasheet_finds_the_noise_log_of_each_corner(tmp_path):
+    import datasheet_plots
+
+    for folder in ("tt_temp_105", "ss_cold_temp_105", "ff_hot"):
+        (tmp_path / "spec" / "noise" / folder).mkdir(parents=True)
+        (tmp_path / "spec" / "noise" / folder / "command.log").write_text("share_ota_uv = 1\n")
+    assert datasheet_plots.noise_log(tmp_path, "tt").parent.name == "tt_temp_105"
+    assert datasheet_plots.noise_log(tmp_path, "ff_hot").parent.name == "ff_hot"
+    with pytest.raises(FileNotFoundError):
+        datasheet_plots.noise_log(tmp_path, "ff_cold")

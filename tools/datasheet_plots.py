@@ -113,8 +113,17 @@ def noise_shares(log):
     return shares
 
 
-def noise_plot(signoff, out, corners=("tt", "ss_cold", "ff_hot")):
-    table = {corner: noise_shares(signoff / "spec" / "noise" / corner / "command.log") for corner in corners}
+def noise_log(signoff, corner):
+    """The noise bench's log at corner, whose folder may carry the temperature it ran at."""
+    found = [path for path in sorted((signoff / "spec" / "noise").glob(f"{corner}*/command.log"))
+             if path.parent.name == corner or path.parent.name.startswith(f"{corner}_temp_")]
+    if len(found) != 1:
+        raise FileNotFoundError(f"{len(found)} noise logs of {corner} under {signoff}/spec/noise")
+    return found[0]
+
+
+def noise_plot(folders, out, corners=("tt", "ss_cold", "ff_hot")):
+    table = {corner: noise_shares(noise_log(folder, corner)) for folder, corner in zip(folders, corners)}
     names = list(table[corners[0]])
     figure, axis = plt.subplots(figsize=(6, 3.2))
     width = 0.8 / len(corners)
@@ -136,19 +145,34 @@ def main():
     parser.add_argument("signoff", nargs="?", default="build/signoff/adc", help="folder of a sign-off run")
     parser.add_argument("--dvdd", type=float, default=1.2)
     parser.add_argument("--out", default="doc/plots")
+    parser.add_argument("--parts", default="dc,model,noise", help="plots to make, with commas between them")
+    parser.add_argument("--model-params", help="parameter file of the model, in place of the sign-off's")
+    parser.add_argument("--noise-runs", nargs=3, metavar=("TT", "SS_COLD", "FF_HOT"),
+                        help="sign-off folders of the noise bench at each corner, in place of the sign-off's")
     arguments = parser.parse_args()
     signoff = Path(arguments.signoff)
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
+    parts = set(arguments.parts.split(","))
+    unknown = parts - {"dc", "model", "noise"}
+    if unknown:
+        parser.error(f"unknown plots: {', '.join(sorted(unknown))}")
 
     # plot the transistors' DC transfer and residue at tt
-    columns = adcmeas.read_columns(signoff / "spec" / "adc_dc" / "tt" / "adc_dc.txt", PROBES)
-    transfer_plot(columns, arguments.dvdd, out / "dc_transfer.png", "extracted core, tt")
-    residue_plot(columns, out / "residue.png", "extracted core, tt")
+    if "dc" in parts:
+        columns = adcmeas.read_columns(signoff / "spec" / "adc_dc" / "tt" / "adc_dc.txt", PROBES)
+        transfer_plot(columns, arguments.dvdd, out / "dc_transfer.png", "extracted core, tt")
+        residue_plot(columns, out / "residue.png", "extracted core, tt")
 
-    # plot the model's spectrum and linearity, and the noise shares
-    model_plots(model_parameters(signoff), out, "ss_cold, parameters of the first mismatch sample")
-    noise_plot(signoff, out)
+    # plot the model's spectrum and linearity
+    if "model" in parts:
+        params = Path(arguments.model_params) if arguments.model_params else model_parameters(signoff)
+        model_plots(params, out, "ss_cold")
+
+    # plot the noise shares of each corner
+    if "noise" in parts:
+        folders = [Path(folder) for folder in arguments.noise_runs] if arguments.noise_runs else [signoff] * 3
+        noise_plot(folders, out)
     return 0
 
 
