@@ -349,7 +349,7 @@ The whole-ADC benches simulate the extracted core, which roughly doubles their t
      - Seconds
      - What one run simulates
    * - adc_dc
-     - 3560 at tt and 2818 at ss_cold (each stalled and repeated), 3438 at ff_hot
+     - 3560 at tt and 2818 at ss_cold (each stalled and repeated), 3438 at ff_hot, before it ran the model's block decks, which add about 1000 a corner
      - wake-up wait and ten conversions (22.6 us)
    * - adc_wake
      - 2750 at tt (stalled and repeated), 1319 at ss_cold, 1625 at ff_hot
@@ -375,6 +375,15 @@ The whole-ADC benches simulate the extracted core, which roughly doubles their t
    * - bias_start
      - 5
      - release, supply ramp and PD pulse
+   * - model
+     - about 1000 at ss_cold a sample (transfer deck 510, loop deck 300, comparator deck 70, noise decks 120), run by hand on 2026-12-25; the transfer deck alone took 420 at tt and 430 at ff_hot
+     - the block decks of one mismatch sample, then the model's tone and ramp in under a second
+   * - logic
+     - under 1
+     - the sequencer's testbench and reset test in Icarus
+   * - flow
+     - about 80 wall seconds on two cores
+     - the stock OpenROAD flow of the sequencer and its timing at each corner
    * - sw_boot
      - 11 to 14 CPU seconds at the crossings
      - the switch stress, run by ``make sw_boot`` and the tests
