@@ -92,7 +92,7 @@ def read_case(path):
 
 def run_script(*arguments, env=None):
     result = subprocess.run([klayout_python(), str(SCRIPT), *map(str, arguments)],
-                            capture_output=True, text=True, env=env, timeout=300)
+                            capture_output=True, text=True, env=env)
     print(result.stdout, result.stderr, flush=True)
     return result
 

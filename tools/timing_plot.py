@@ -12,7 +12,6 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "sar_logic.sv"
 TESTBENCH = ROOT / "tests" / "logic" / "sar_logic_timing_tb.sv"
 TOP = "sar_logic_timing_tb"
-TOOL_SECONDS = 120
 
 CYCLE = 24
 FIRST_CONVERSION_EDGE = 27
@@ -138,10 +137,7 @@ def edges(changes, rising=True):
 
 
 def run(command):
-    try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=TOOL_SECONDS)
-    except subprocess.TimeoutExpired:
-        raise WaveError(f"{command[0]} ran over {TOOL_SECONDS} s") from None
+    result = subprocess.run(command, capture_output=True, text=True)
     for line in (result.stdout + result.stderr).splitlines():
         print(f"  {line}", flush=True)
     if result.returncode != 0:
