@@ -161,6 +161,8 @@ In the local sign-off run of 2026-12-25 on the design with the drawn filter, the
 
 A second set of trials looked at the linear solver. ngspice 45 factors the matrix with Sparse 1.3 unless told otherwise. A copy of the ss_cold ``adc_dc`` deck stopped at 2.43349 us after 64 s with Sparse at its default pivot threshold (``pivrel`` 1e-3). With ``pivrel`` 0.1 the same deck ran past that point and stopped at 16.10 us instead, and with ``.option klu`` it ran all 22.5 us and gave the codes 32, 169, 305, 442, 578, 715, 852 and 989. The tt deck with KLU then stopped at 13.0903 us, the moment at which the sign-off's tt run had stopped with Sparse, and the ff_hot deck with KLU stopped at 16.094 us. So the solver's round-off moves the stall but does not cause it, and KLU was not adopted.
 
+A fourth trial capped the time step at 1 ns (``.tran 5n 22545n 0 1n``), since the steps had grown to 1.6 to 1.9 ns before each stop and a shortened copy of the ss_cold deck ran past 2.5 us with the cap (at 0.5 ns too), where it had stopped at 2.43 us without it. The whole ``adc_dc`` bench was then run with the cap on 2026-12-25 (``signoff sim signoff/adc.toml adc_dc`` into ``build/f9``, three corners side by side). ss_cold ran through in 24 minutes with the codes 32, 168, 305, 442, 579, 716, 852 and 990 (INL 0.643 LSB) and tt ran through in 28 minutes, but ff_hot, which had run through without the cap, stopped at 8.92238 us on the same pnp. The cap therefore moves the stall like the other trials and was not adopted; ``tools/adcbench.py`` runs without it.
+
 Every stop so far lies 6 to 17 ns after a falling clock edge, while the comparator regenerates and the bit's share or reset draws its current from AVDD. ngspice's BJT convergence test compares the collector and base currents that the last Vbe predicts with the evaluated ones within reltol, so Vbe must settle within about reltol times VT between Newton iterations (20 to 26 uV at reltol 1e-3), where a node voltage may move 0.8 mV. The XSPICE bridges register no convergence items and the OSDI devices name themselves when they limit, so the pnp named in the message is the device that failed last. Why it keeps failing at steps of 1e-20 s, where its capacitances pin every node, is not found. The finding stays open in the pending list, and the repeat at reltol 1e-4 stays the fallback. Each run that stops keeps its first log as ``NAME.stalled.log``, and the bench says on its log that it repeated the run.
 
 Share switch took charge from the shared nodes

@@ -97,7 +97,7 @@ Findings of the second review
      - A phase gated by a CLK half from a state that changes at the rising edge fires for the logic's clock-to-output time. Reset ANDed with CLK high would tie C2's plate to VCM for about 1 ns just before integration.
      - Serious
      - Every phase enable changes only while the clock half it gates is inactive. Reset and the end of autozero take high-half enables that the sequencer registers on the falling edge. Full-clock phases are switched one delay (about 2.5 ns at tt) after their enable, which covers a clock-to-output time up to that delay.
-     - The whole-ADC benches delay the sequencer's outputs by a clock-to-output time of 0.3 ns, and ``make logic_delay`` repeats ``adc_dc`` at tt with 0.1 ns and 2 ns (exists, outside CI). Both runs gave the same ten codes as the run at 0.3 ns (INL 0.667 LSB), and the summing-node common mode moved by at most 0.06 mV at any bit. A run at the routed block's own minimum and maximum waits for the flow.
+     - The whole-ADC benches delay the sequencer's outputs by a clock-to-output time of 0.3 ns, and ``make logic_delay`` repeats ``adc_dc`` at tt with 0.1 ns and 2 ns (exists, outside CI). Both runs gave the same ten codes as the run at 0.3 ns (INL 0.667 LSB), and the summing-node common mode moved by at most 0.06 mV at any bit. With the routed block's own clock-to-output times from ``make flow`` (0.302 and 0.893 ns), the run at 0.302 ns gave the codes 29, 166, 304, 441, 579, 716, 854 and 992 (INL 0.464 LSB, as in the sign-off's tt run at 0.3 ns) and the run at 0.893 ns gave 29, 166, 304, 441, 578, 716, 854 and 992 (INL 0.774 LSB), one code apart at one point and within the 1.5 LSB of the linearity row (``signoff sim signoff/adc.toml adc_dc --corner tt`` with ``ADC_LOGIC_DELAY``, 2026-12-25; the 0.302 ns run also had its time step capped at 1 ns, the F9 trial).
    * - S2
      - With a symmetric OTA the correct CS voltage is zero, which is also its power-down state, so a first autozero that fails to write CS still passes the wake-up row.
      - Serious
@@ -172,4 +172,4 @@ The first transistor circuit was read as a designer would at a design review: it
      - The VCMI reference's pnp stopped whole-ADC runs with "timestep too small".
      - Minor
      - A 2 pF capacitor on the pnp's emitter keeps it from following the mirror gate, which had tripped ngspice's BJT convergence test.
-     - Not fixed, and listed as open in the pending list. The stall came back at tt in ``adc_wake`` on 2026-12-25, at the same time in every copy of the deck at reltol 1e-3, and moved when CE or the shunt was taken out, so it is a numerical fragility that CE does not cure (design notes). A pnp model without its internal resistances, a looser abstol, a pivot threshold of 0.1 and the KLU solver each moved the stall or passed one deck, but KLU stopped the tt deck at the same moment as Sparse, so none is a cure. The runner's repeat at reltol 1e-4 went through and stays as the recorded fallback, and every repeat keeps its first log.
+     - Not fixed, and listed as open in the pending list. The stall came back at tt in ``adc_wake`` on 2026-12-25, at the same time in every copy of the deck at reltol 1e-3, and moved when CE or the shunt was taken out, so it is a numerical fragility that CE does not cure (design notes). A pnp model without its internal resistances, a looser abstol, a pivot threshold of 0.1 and the KLU solver each moved the stall or passed one deck, but KLU stopped the tt deck at the same moment as Sparse, and a time step capped at 1 ns passed ss_cold and tt but stopped ff_hot at 8.92 us, so none is a cure. The runner's repeat at reltol 1e-4 went through and stays as the recorded fallback, and every repeat keeps its first log.
