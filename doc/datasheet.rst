@@ -396,7 +396,7 @@ These rows are unmet and stay among the open items of the sign-off. The best fig
      - 1.364 V at ff_hot
    * - Boosted gate against the body of the bootstrapped switch devices
      - the PDK's oxide rating of 1.65 V
-     - 1.99 V at ff_hot
+     - 2.05 V at ff_hot (``make sw_boot``, 2026-12-25); bodies in an isolated p-well gave 1.37 V in the switch bench, but the core is not redrawn
    * - CMFB phase margin at the crossings (``make crossings``, 2026-12-25, extracted core)
      - at least 55 deg
      - 54.25 deg at ff, 1.32 V, -40 C and 54.11 deg at ss, -40 C with bcs passives. No figure within 30 minutes at ff, 105 C with 1.08 V, nor with DVDD alone at 1.32 V.

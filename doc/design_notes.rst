@@ -66,6 +66,7 @@ Bootstrapped switch
 - The gate reached A plus the boost before B followed, which gave 1.48 V between gate and B. A weak tracking device slows the second half of the boost. Turn-on is now 1.7 to 2.8 ns.
 - The bottom plate dipped 0.17 to 0.25 V below AVSS at turn-on. A kick device on EN, a slow OFF and a 4 um hold device bring the dip to about 45 mV.
 - The switch still misses the stress limit of R13 by picosecond edges: 1.364 V at ff_hot against 1.32 V, mostly EN against the bottom plate during the charge share and the OFF node below AVSS at the falling edge of EN. Three attempts were made and recorded, each with EN from a kit buf_2 on DVDD. (1) An rhigh and 19 fF filter on EN, a slower share and a stiffer OFF gave 1.323 V at ff_hot but turn-on of 5.6 ns and 1.358 V at ss_cold. (2) The same with half the filter resistance gave 1.326 V at ff_hot, turn-on of 4.0 ns at ss_cold. (3) The hold device on its own delayed gate (15 transistors) gave 1.371 V. The first cut is kept, and ``tests/test_sw_boot.py`` holds the limit as an expected failure.
+- The boosted gate sits about AVDD above the bottom plate, which tracks REF, so Mmain, Mtrack and Mfollow see up to 2.05 V from gate to their body at AVSS at ff_hot (``make sw_boot`` on commit 33dd64e, 2026-12-25), against the 1.65 V to which the kit rates VGS. Three attempts were run with ``make sw_boot`` in scratch copies of the project on 2026-12-25, none of them merged. (1) Cboot cut from 14 um to 8 um a side, so that less of AVDD reaches the gate: 1.81 V at ff_hot, with the largest on-resistance at ss_cold up from 179 to 354 ohm. (2) Cboot of 5 um a side: 1.70 V at ff_hot, still above, with 3.2 kohm at ss_cold, which settles a 5 pF plate over only about five time constants of a clock; so a smaller boost cannot meet the rating and the settling together, since the gate must stay about AVDD above an input of 0.9 V. (3) The bodies of the three devices on BOTTOM, as an isolated p-well of the kit's ``isolbox`` would allow: 1.37 V at ff_hot, within the rating, with 123 ohm at ss_cold and 101.7 ohm at ff_hot, lower than now because the body effect is gone. The third meets the row in the switch bench, but the drawn core holds every switch and dummy in the common substrate. The isolated wells would have to be drawn around each of them and the halving ratio and the whole-ADC rows signed off again on the redrawn core, which was not done, so the switch is unchanged and the row stays pending at 2.05 V.
 
 Noise estimate
 --------------

@@ -147,7 +147,7 @@ The first transistor circuit was read as a designer would at a design review: it
      - The switch bench compared only drain, gate and source, and S_AS kept CS's switch on in power-down while CS and the auxiliary gate were parked.
      - Serious
      - S_AS is now off while EN_PARK is high. The switch bench reports every terminal pair of every device, body included, against the kit's ratings.
-     - ``make sw_boot`` at tt, ss_cold, ff_hot and the supply crossings, with ``tools/device_stress.py`` and its tests (exists). The gate-to-body stress of 1.99 V at ff_hot, above the kit's 1.65 V oxide rating, is a listed miss. adc_pd prints the largest gate-source voltage of any bootstrapped switch's main device in power-down (``switch_vgs_max_v``, tested in ``tests/test_adcmeas.py``): 0.000 V at ff_hot.
+     - ``make sw_boot`` at tt, ss_cold, ff_hot and the supply crossings, with ``tools/device_stress.py`` and its tests (exists). The gate-to-body stress of 2.05 V at ff_hot, above the kit's 1.65 V oxide rating, is a listed miss after three recorded attempts; bodies in an isolated p-well met it in the switch bench, but the core was not redrawn. adc_pd prints the largest gate-source voltage of any bootstrapped switch's main device in power-down (``switch_vgs_max_v``, tested in ``tests/test_adcmeas.py``): 0.000 V at ff_hot.
    * - F5
      - The loop bench biased the OTA from ideal 10 uA sources and retyped the integrator's load.
      - Serious

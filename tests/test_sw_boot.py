@@ -290,10 +290,9 @@ def test_junctions_and_mim_within_breakdown_at_ff_hot():
 
 
 @pytest.mark.xfail(strict=True, reason=(
-    "vmax_gate_body_v is 1.993 V at ff_hot against the 1.65 V that the kit gives for VGS: the boosted "
-    "gate of main, track and follow sits near A + AVDD above their AVSS body (GATE 1.993 V with A at 0.9 V, "
-    "470 ns). Main conducts then with VGS = 1.093 V, so its oxide sees about VGS, but the kit gives no "
-    "gate-to-body rating"))
+    "vmax_gate_body_v is 2.048 V at ff_hot against the 1.65 V that the kit gives for VGS: the boosted "
+    "gate of main, track and follow sits near AVDD above the bottom plate and their AVSS body (470 ns). "
+    "Main conducts then, so its oxide sees about VGS, but the kit gives no gate-to-body rating"))
 def test_gate_body_within_oxide_rating_at_ff_hot():
     figures = load("ff_hot")
     print(f"sw_boot: ff_hot vmax_gate_body_v = {figures['vmax_gate_body_v']} against {OXIDE_V} V", flush=True)
