@@ -79,8 +79,8 @@ N -60 200 -60 150 {lab=SENSE}
 N -60 150 280 150 {lab=SENSE}
 C {sg13g2_pr/rhigh.sym} -140 40 0 0 {name=Rsensep w=0.5u l=150u model=rhigh body=AVSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} -140 260 2 1 {name=Rsensem w=0.5u l=150u model=rhigh body=AVSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} -300 40 2 1 {name=Cbypassp model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} -300 260 0 0 {name=Cbypassm model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 40 2 1 {name=Cbypassp model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 260 0 0 {name=Cbypassm model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -100 0 0 {name=Mbiasp l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 920 -100 0 1 {name=Mfeed l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 300 0 0 {name=Mbiasn l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -102,10 +102,10 @@ C {lab_pin.sym} 1180 -40 0 1 {name=l10 lab=IBP}
 C {lab_pin.sym} -380 -20 0 0 {name=l11 lab=OUTP}
 C {lab_pin.sym} -380 320 0 0 {name=l12 lab=OUTM}
 C {lab_wire.sym} 100 150 0 0 {name=l13 lab=SENSE}
-T {0.2 pF, keeps the sense pole-zero pair small} -380 -75 0 0 0.2 0.2 {}
+T {0.29 pF, keeps the sense pole-zero pair small and the CMFB margin above 55 deg at the fast crossings} -380 -75 0 0 0.2 0.2 {}
 T {440 k average, costs 0.5 dB of OTA gain} -20 0 0 0 0.2 0.2 {}
 T {440 k average} -20 250 0 0 0.2 0.2 {}
-T {0.2 pF bypass} -360 340 0 0 0.2 0.2 {}
+T {0.29 pF bypass} -360 340 0 0 0.2 0.2 {}
 T {pair, W/L = 1 for a low gm, so the
 CMFB crossover stays near 2 MHz} 270 95 0 1 0.2 0.2 {}
 T {pair, reference side} 540 165 0 0 0.2 0.2 {}

@@ -399,7 +399,7 @@ These rows are unmet and stay among the open items of the sign-off. The best fig
      - 2.05 V at ff_hot (``make sw_boot``, 2026-12-25); bodies in an isolated p-well gave 1.37 V in the switch bench, but the core is not redrawn
    * - CMFB phase margin at the crossings (``make crossings``, 2026-12-25, extracted core)
      - at least 55 deg
-     - 54.25 deg at ff, 1.32 V, -40 C and 54.11 deg at ss, -40 C with bcs passives. No figure within 30 minutes at ff, 105 C with 1.08 V, nor with DVDD alone at 1.32 V.
+     - 55.47 deg at ff, 1.32 V, -40 C and 55.48 deg at ss, -40 C with bcs passives with the 0.29 pF CMFB bypass (those two crossings rerun on 2026-12-25; 54.25 and 54.11 deg before). No figure within 30 minutes at ff, 105 C with 1.08 V, nor with DVDD alone at 1.32 V.
    * - Bootstrapped switch stress at the crossings (``make crossings``, 2026-12-25)
      - 1.32 V between terminals, 1.65 V gate to body
      - 1.474 V between two terminals at ss, -40 C with DVDD at 1.32 V, and 1.856 to 2.091 V gate to body at every crossing

@@ -276,7 +276,7 @@ Crossings
      - 1.364, 2.077 V
      - 0.4708 us, 203.6 mV
 
-bias_start settles within 0.36 to 0.57 us at every crossing, and the noise row and the power-down current hold at every crossing where they were run. The CMFB's phase margin falls just under 55 deg at ff with 1.32 V at -40 C (54.25 deg) and at ss -40 C with bcs passives (54.11 deg), where the fast CMFB loop meets the least load. The loop bench found no figure within its 30 minutes at ff 105 C with 1.08 V and with DVDD alone at 1.32 V, where Newton's method from the settled levels failed and each ac analysis fell back to a 20 us transient. The switch stress is above the kit's ratings at most crossings, as it is at the corners. These misses stand in the pending list.
+bias_start settles within 0.36 to 0.57 us at every crossing, and the noise row and the power-down current hold at every crossing where they were run. The CMFB's phase margin fell just under 55 deg at ff with 1.32 V at -40 C (54.25 deg, in the configuration that starts the first integration) and at ss -40 C with bcs passives (54.11 deg, in the hold configuration), where the fast CMFB loop meets the least load. Three attempts were run at those two crossings on 2026-12-25 (``make build/crossings/ota_loop_ff_cold.txt build/crossings/ota_loop_ss_cold_fast_passives.txt`` in scratch copies of commit 33dd64e, extracted core). (1) The CMFB's bias current 50 % higher (MOC2 of the bias cell 12 um wide instead of 8): 54.13 and 54.06 deg. (2) The current 31 % lower (5.5 um): 54.38 and 54.17 deg. So the amplifier's current hardly moves the margin, which its diode load keeps at a fixed gain. (3) The bypass capacitors across the sense resistors from 11.5 to 14 um a side (0.2 to 0.29 pF), which moves the sense zero down towards the crossover: 55.47 and 55.48 deg, with the differential margin at 76.96 and 76.95 deg and the drawn core clean in DRC and LVS. The third is adopted in the CMFB schematic and the core's layout script; the table above keeps the figures of the earlier run. The loop bench found no figure within its 30 minutes at ff 105 C with 1.08 V and with DVDD alone at 1.32 V, where Newton's method from the settled levels failed and each ac analysis fell back to a 20 us transient. The switch stress is above the kit's ratings at most crossings, as it is at the corners. These misses stand in the pending list.
 
 OTA common mode latched low in three mismatch samples
 ----------------------------------------------------

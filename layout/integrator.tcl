@@ -54,8 +54,8 @@ set cmfb_resistors {
 }
 # name      top    bottom  size
 set cmfb_caps {
-    Cbypassp  SENSE  OUTP  {w 11.5 l 11.5}
-    Cbypassm  SENSE  OUTM  {w 11.5 l 11.5}
+    Cbypassp  SENSE  OUTP  {w 14 l 14}
+    Cbypassm  SENSE  OUTM  {w 14 l 14}
 }
 set cmfb_ports {OUTP OUTM VCM VCMFB IBP AVDD AVSS}
 
