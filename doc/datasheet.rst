@@ -329,9 +329,9 @@ The Source column says what was simulated. Extracted core means the whole ADC wi
      - at most 1.5 LSB
      - -
      - -
-     - 1 LSB (ss_cold)
+     - 2 LSB at ff_hot, not met; 1 LSB at tt and ss_cold
      - model and extracted core
-     - model as above against adc_dc at ss_cold, 2026-12-25; tt and ff_hot come from each sign-off run
+     - adc_dc in the clean-clone CI run of commit 83aa851, 2026-12-25
    * - Failures of the sequencer's testbench around the ADC model
      - 0
      - -
@@ -394,6 +394,9 @@ These rows are unmet and stay among the open items of the sign-off. The best fig
    * - Voltage between two terminals of a bootstrapped switch
      - at most 1.32 V at ff_hot
      - 1.364 V at ff_hot
+   * - Model codes against the transistor codes, eight DC inputs
+     - at most 1.5 LSB
+     - 2 LSB at ff_hot (1 LSB at tt and ss_cold), clean-clone CI run of commit 83aa851
    * - Boosted gate against the body of the bootstrapped switch devices
      - the PDK's oxide rating of 1.65 V
      - 2.05 V at ff_hot (``make sw_boot``, 2026-12-25); bodies in an isolated p-well gave 1.37 V in the switch bench, but the core is not redrawn

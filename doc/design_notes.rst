@@ -331,6 +331,10 @@ The model does not include the hysteresis. The halving deck still reads 0.49919 
 
 With the parameters of attempt 3 (ss_cold, no mismatch) the model gives an SNDR of 58.98 dB, an ENOB of 9.505, an SFDR of 76.99 dB, and a DNL of 0.80 LSB and INL of 0.66 LSB from the code density of a ramp (computed on 2026-12-25 from the parameter file that these decks give). The model bench runs the decks again in each of its ten mismatch samples. The parameters of one run take about 17 CPU minutes at ss_cold, of which the transfer deck takes 8.5 and the loop deck 5.
 
+The first clean-clone CI run that reached the model bench (commit 83aa851, 2026-12-25) stopped in all ten samples: the loop deck's guard found the output common mode 61.5 mV from VCM in two samples, and the noise decks' guards found the outputs 23 to 86 mV off in the other eight, since a sample's raw offset moves the OTA held in those configurations. The transfer deck ran through in every sample. The share ratio, the residual offset and the comparator offset now come from the sample's own transfer and comparator decks, as the sample's mismatch sets them, while the loop and noise decks run on the corner's plain models (``nominal_header`` in ``tools/blockparams.py``), because the gain, the crossover and the noise shares hardly depend on mismatch.
+
+The same run compared the model with adc_dc at every corner for the first time. At tt the model gave 29, 166, 304, 441, 579, 716, 854, 992 against the transistors' 29, 166, 304, 441, 578, 716, 854, 992 (1 LSB), and at ss_cold 32, 168, 305, 442, 579, 716, 853, 990 against 32, 169, 305, 442, 578, 716, 852, 989 (1 LSB). At ff_hot it gave 26, 164, 302, 440, 578, 716, 854, 992 against 28, 165, 303, 440, 579, 717, 855, 993, 2 LSB apart at -0.49 V, against the limit of 1.5 LSB. The transistors' INL at ff_hot is 1.036 LSB, the largest of the three corners. Shifting the model's input by 0.5 to 1 mV brings the largest difference to 1 LSB (computed from that run's parameter file), so most of it is an offset of under 1 LSB that the model's residual and comparator offsets miss at ff_hot, and the rest a bend at the negative end that the model's input transfer, measured at +0.25 and -0.25 V only, is linear through. Measuring the input transfer at more points would cost about 3.5 CPU minutes a point at ff_hot and was not done, so the row stays pending at 2 LSB after the three recorded attempts above.
+
 The planted share-switch slip lowers the share ratio. On the transfer deck at ss_cold on its extracted core it gave a ratio of 0.49860 against 0.50014 and a first step of 259.68 mV against 260.51 mV, and the model's SNDR fell from 58.98 dB to 55.0 to 55.3 dB over five noise seeds without mismatch (run by hand on 2026-12-25). The halving deck read 0.49778 against 0.49919.
 
 Sequencer testbench, reset test and flow

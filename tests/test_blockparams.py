@@ -126,3 +126,19 @@ def test_datasheet_finds_the_noise_log_of_each_corner(tmp_path):
     assert datasheet_plots.noise_log(tmp_path, "ff_hot").parent.name == "ff_hot"
     with pytest.raises(FileNotFoundError):
         datasheet_plots.noise_log(tmp_path, "ff_cold")
+
+
+def test_nominal_header_drops_the_mismatch_sections(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss_cold sample 1\n.lib /kit/cornerMOSlv.lib mos_ss_mismatch\n"
+                      ".lib /kit/cornerRES.lib res_wcs_mismatch\n.lib /kit/cornerDIO.lib dio_ss\n.temp -40\n")
+    path = blockparams.nominal_header(header, tmp_path)
+    assert Path(path).read_text().splitlines()[1:4] == [
+        ".lib /kit/cornerMOSlv.lib mos_ss", ".lib /kit/cornerRES.lib res_wcs", ".lib /kit/cornerDIO.lib dio_ss"]
+    assert "mismatch" not in Path(path).read_text()
+
+
+def test_nominal_header_keeps_a_plain_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.lib /kit/cornerMOSlv.lib mos_tt\n.temp 27\n")
+    assert blockparams.nominal_header(header, tmp_path) == str(header)

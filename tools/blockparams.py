@@ -138,15 +138,39 @@ def noise_header(header, folder, temp_c=NOISE_TEMP_C):
     return str(path)
 
 
+def nominal_header(header, folder):
+    """The header with the kit's mismatch sections swapped for the plain ones of the same corner.
+
+    A header without mismatch sections is returned as it is."""
+    lines = Path(header).read_text().splitlines()
+    changed = False
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) == 3 and words[0].lower() == ".lib" and words[2].endswith("_mismatch"):
+            lines[index] = f"{words[0]} {words[1]} {words[2][:-len('_mismatch')]}"
+            changed = True
+    if not changed:
+        return str(header)
+    path = Path(folder) / "header_nominal.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
 def parameters(folder, header, netlist_path, temp_c):
     """Run the block decks and return the model's parameters."""
     import noise
 
     netlist = Path(netlist_path).read_text()
+    # A mismatch sample's share ratio, residual offset and comparator offset come from its own
+    # decks. The loop and noise decks hold the OTA open or in a fixed configuration, where a
+    # sample's raw offset trips their operating-point guards (outputs 20 to 90 mV off), and
+    # the gain, crossover and noise shares they give hardly depend on mismatch, so they run
+    # on the corner's plain models.
+    nominal = nominal_header(header, folder)
     transfer = run_block(folder, "transfer", block_deck("transfer.sp", header, netlist_path))
-    loop = run_block(folder, "ota_loop", block_deck("ota_loop.sp", header, netlist_path, LOOP_INTEGRATE))
+    loop = run_block(folder, "ota_loop", block_deck("ota_loop.sp", nominal, netlist_path, LOOP_INTEGRATE))
     comparator = run_block(folder, "comparator_check", block_deck("comparator_check.sp", header, netlist_path))
-    shares = noise.estimate(Path(folder), noise_header(header, folder), netlist_path)
+    shares = noise.estimate(Path(folder), noise_header(nominal, folder), netlist_path)
 
     # The transfer deck runs the converter's own front end. Its share ratio at the nodes sets
     # every step, and its first step against the input's gain sets the span that the DAC

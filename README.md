@@ -43,7 +43,7 @@ The figures below come from a local run of `signoff run signoff/adc.toml -j 4` o
 | Whole-ADC offset after autozero (stretch) | within 12 LSB | -7.0 to +5.4 LSB (samples from -3.5 to +2.5 LSB) | extracted core and filter, adc, adc_offset, tt, 10 samples |
 | Bias start-up to 1 % | at most 1.5 us | 0.44 to 0.63 us, worst at ss_cold | schematic, adc, bias_start |
 | Model SNDR, full-scale tone near Nyquist, ss_cold | at least 56 dB (58 dB stretch) | 58.98 dB without mismatch (ENOB 9.505, SFDR 76.99 dB, DNL 0.80 LSB, INL 0.66 LSB); the sign-off runs ten mismatch samples | model, its parameters from the block decks on the extracted core at ss_cold, run by hand on 2026-12-25 (design notes, "Behavioural model and its parameters") |
-| Model codes against the transistors' on the eight DC points | at most 1.5 LSB | 1 LSB at ss_cold | model as above against adc_dc on the extracted core at ss_cold (`signoff sim signoff/adc.toml adc_dc --corner ss_cold`, 2026-12-25) |
+| Model codes against the transistors' on the eight DC points | at most 1.5 LSB | **2 LSB at ff_hot, not met** after three recorded attempts; 1 LSB at tt and ss_cold | model against adc_dc on the extracted core, clean-clone CI run of commit 83aa851 (2026-12-25) |
 | Failures of the sequencer's testbench, and unknown outputs in its reset test | 0 and 0 | 0 of 109 codes and every timing check, and 0 in 630 checks | RTL in Icarus, `make logic`, 2026-12-25 |
 | Routing violations, and setup and hold slack at 5 % derate | 0, and at least 0 ns | 0 violations, setup 19.820 ns (slow) and 20.350 ns (fast), hold 0.373 ns (slow) and 0.097 ns (fast) | routed sequencer, `make flow`, 2026-12-25 |
 
