@@ -394,6 +394,9 @@ These rows are unmet and stay among the open items of the sign-off. The best fig
    * - Voltage between two terminals of a bootstrapped switch
      - at most 1.32 V at ff_hot
      - 1.364 V at ff_hot
+   * - OTA offset after autozero, 3 sigma of 30 samples
+     - within 0.5 mV
+     - not measured in the clean-clone CI run of commit 4d04031, where sample 26 did not finish; the other 29 samples gave -0.096 to -0.049 mV
    * - Model codes against the transistor codes, eight DC inputs
      - at most 1.5 LSB
      - 2 LSB at ff_hot (1 LSB at tt and ss_cold), clean-clone CI run of commit 83aa851
