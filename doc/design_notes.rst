@@ -340,7 +340,7 @@ The planted share-switch slip lowers the share ratio. On the transfer deck at ss
 OTA offset sample that did not finish
 -------------------------------------
 
-In the clean-clone CI run of commit 4d04031 (2026-12-25) the ``ota_offset`` deck of mismatch sample 26 at tt passed its operating point and then made no progress that its log shows until the sign-off stopped it, so the row had no figure and failed. The other 29 samples gave -0.096 to -0.049 mV after autozero, with a 3 sigma band of -0.111 to -0.045 mV against the limit of 0.5 mV. The same sample had also run for more than 29 minutes in the CI run of commit 83aa851, which was stopped for other reasons. Copies of that deck, one with the CMFB bypass of 0.29 pF as drawn and one with the extracted netlist's bypass set back to 0.2 pF, were both still in their transient after 10 minutes, where a sample takes about 5, so the wider bypass is not shown to be the cause. The cause is not found, and the row stands in the pending list as not measured.
+In the clean-clone CI run of commit 4d04031 (2026-12-25) the ``ota_offset`` deck of mismatch sample 26 at tt passed its operating point and then made no progress that its log shows until the sign-off stopped it, so the row had no figure and failed. The other 29 samples gave -0.096 to -0.049 mV after autozero, with a 3 sigma band of -0.111 to -0.045 mV against the limit of 0.5 mV. The same sample had also run for more than 29 minutes in the CI run of commit 83aa851, which was stopped for other reasons. Copies of that deck, one with the CMFB bypass of 0.29 pF as drawn and one with the extracted netlist's bypass set back to 0.2 pF, were both still in their transient after 30 minutes, where a sample takes about 5, and were then stopped, so the wider bypass is not shown to be the cause. The cause is not found, and the row stands in the pending list as not measured.
 
 Sequencer testbench, reset test and flow
 ----------------------------------------
