@@ -400,4 +400,4 @@ The whole-ADC benches simulate the extracted core, which roughly doubles their t
      - 11 to 14 CPU seconds at the crossings
      - the switch stress, run by ``make sw_boot`` and the tests
 
-The stalled adc_dc and adc_wake runs set the wall time of the sign-off, which took 111 minutes for its simulations in that loaded local run, against the 30 minutes aimed at. The last clean-clone CI run that landed took 3652 s.
+The stalled adc_dc and adc_wake runs set the wall time of the sign-off, which took 111 minutes for its simulations in that loaded local run, against the 30 minutes aimed at. The last clean-clone CI run that landed took 3652 s. The clean-clone CI run of commit 4d04031 on 2026-12-25 took 2 hours 9 minutes of wall time on 8 cores (17:27 to 19:36), most of it in the adc configuration's stalled-and-repeated whole-ADC runs, the ota_offset sample that ran into its 30-minute limit, the model bench's ten samples and the share-switch fault's ten model samples (its faults took 2800 s); it ended with the integrator in SIGNOFF PASS and the adc configuration in SIGNOFF FAIL on that unmeasured offset row alone, every planted fault caught.
