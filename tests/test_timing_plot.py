@@ -1,16 +1,80 @@
 # Tests of the waveform reader behind the conversion timing plot
 
-from pathlib import Path
-
 import pytest
 
 from timing_plot import FIRST_LOAD_EDGE, SIGNALS, WaveError, check, edges, read_vcd, simulate, timescale_ns, value_at
 
-CASES = Path(__file__).resolve().parent / "cases" / "timing"
+# A short hand-written dump in Icarus's format: a clock, PD released at 100 ns, DOUT and VALID
+# loaded at 208.332 ns and a real input that changes at 300 ns.
+EDGES = """$date
+	hand-written test case
+$end
+$version
+	Icarus Verilog
+$end
+$timescale
+	1ps
+$end
+$scope module tb $end
+$var reg 1 ! clk $end
+$var reg 1 " pd $end
+$var wire 10 # dout [9:0] $end
+$var wire 1 $ valid $end
+$var real 1 % vin $end
+$scope module dut $end
+$var wire 1 ! clk $end
+$var wire 1 & pd $end
+$upscope $end
+$upscope $end
+$enddefinitions $end
+$comment Show the parameter values. $end
+$dumpall
+r0.25 %
+$end
+#0
+$dumpvars
+0!
+1"
+1&
+bx #
+x$
+$end
+#41666
+1!
+0$
+b0 #
+#83333
+0!
+#100000
+0"
+0&
+#124999
+1!
+#166666
+0!
+#208332
+1!
+b1011010101 #
+1$
+#249999
+0!
+#291665
+1!
+0$
+#300000
+r-0.125 %
+"""
+
+# the same dump with a digit of DOUT garbled, and with its header cut before $enddefinitions
+CASES = {
+    "edges.vcd": EDGES,
+    "garbled.vcd": EDGES.replace("b1011010101 #", "b10110g0101 #"),
+    "truncated.vcd": EDGES.replace("$enddefinitions $end\n", ""),
+}
 
 
 def text(name):
-    return (CASES / name).read_text()
+    return CASES[name]
 
 
 def test_edges_come_at_their_times_in_ns():
