@@ -6,6 +6,17 @@ ota_loop OTA and CMFB loop gain of the integrator core, broken at its output por
 * The operating point needs more Newton iterations than the default allows.
 .option itl1=1000
 
+* solve the whole deck with KLU
+* At ff 105 C with AVDD at 1.08 V, Sparse 1.3 gave no figure within the bench's
+* 30 minutes once each operating point had fallen back to a transient one; KLU,
+* which orders the matrix by AMD, finished both such crossings and gave the same
+* figures as Sparse at tt, ss_cold and ff_hot. The drawn core's deck keeps
+* Sparse, since with KLU its autozero operating point failed at tt ("timestep
+* too small" in the transient operating point).
+*> solver
+.option klu
+*< solver
+
 .param vcmlevel=0.6 vcmilevel=0.2 vrefhalf=0.26
 
 * supplies, one for the core and one for the bias so that both currents can be read

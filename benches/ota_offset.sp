@@ -4,6 +4,14 @@ ota_offset OTA offset before and after autozero in the integrator's autozero loo
 * At ss_cold the default limit ends in a transient operating point instead.
 .option itl1=1000
 
+* solve with KLU
+* In mismatch sample 26 at tt, Sparse 1.3 needed source stepping for the
+* power-down operating point, and the pivot order left by it made each
+* factorisation of the transient about 14 times dearer, so the sample ran past
+* the bench's time. KLU orders the matrix by AMD, found that operating point by
+* dynamic gmin stepping, and gave sample 25 the same figures to six digits.
+.option klu
+
 * set the timing
 * Each normal autozero lasts 210 ns, as from clock 2 to the falling edge of
 * clock 4, and d is the step between the switches at its start and end.

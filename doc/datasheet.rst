@@ -243,11 +243,11 @@ The Source column says what was simulated. Extracted core means the whole ADC wi
      - sign-off run, signoff/integrator.toml, halving
    * - OTA input offset after autozero, 3 sigma of 30 mismatch samples
      - within 0.5 mV
-     - -0.112 mV
+     - -0.111 mV
      - -
-     - -0.053 mV
+     - -0.046 mV
      - extracted core
-     - sign-off run, ota_offset, tt
+     - ``signoff sim signoff/adc.toml ota_offset --corner tt``, 2026-12-25
    * - OTA input offset before autozero, 3 sigma of 30 mismatch samples
      - reported
      - -
@@ -394,21 +394,17 @@ These rows are unmet and stay among the open items of the sign-off. The best fig
    * - Voltage between two terminals of a bootstrapped switch
      - at most 1.32 V at ff_hot
      - 1.364 V at ff_hot
-   * - OTA offset after autozero, 3 sigma of 30 samples
-     - within 0.5 mV
-     - not measured in the clean-clone CI run of commit 4d04031, where sample 26 did not finish; the other 29 samples gave -0.096 to -0.049 mV
    * - Model codes against the transistor codes, eight DC inputs
      - at most 1.5 LSB
      - 2 LSB at ff_hot (1 LSB at tt and ss_cold), clean-clone CI run of commit 83aa851
    * - Boosted gate against the body of the bootstrapped switch devices
      - the PDK's oxide rating of 1.65 V
      - 2.05 V at ff_hot (``make sw_boot``, 2026-12-25); bodies in an isolated p-well gave 1.37 V in the switch bench, but the core is not redrawn
-   * - CMFB phase margin at the crossings (``make crossings``, 2026-12-25, extracted core)
-     - at least 55 deg
-     - 55.47 deg at ff, 1.32 V, -40 C and 55.48 deg at ss, -40 C with bcs passives with the 0.29 pF CMFB bypass (those two crossings rerun on 2026-12-25; 54.25 and 54.11 deg before). No figure within 30 minutes at ff, 105 C with 1.08 V, nor with DVDD alone at 1.32 V.
    * - Bootstrapped switch stress at the crossings (``make crossings``, 2026-12-25)
      - 1.32 V between terminals, 1.65 V gate to body
      - 1.474 V between two terminals at ss, -40 C with DVDD at 1.32 V, and 1.856 to 2.091 V gate to body at every crossing
+
+The CMFB phase margin, which had missed 55 deg at two crossings, meets it at every crossing on the extracted core: 55.47 deg at ff, 1.32 V, -40 C and 55.48 deg at ss, -40 C with bcs passives with the 0.29 pF CMFB bypass (those two crossings rerun on 2026-12-25), and 57.61 deg at ff, 105 C with AVDD at 1.08 V and DVDD at 1.08 or 1.32 V, where the loop bench now solves with KLU (``signoff sim mk/crossings.toml ota_loop --corner ff_hot_low,ff_hot_dvdd_high``, 2026-12-25; gain 76.93 dB, differential margin 78.14 deg). The other crossings' figures come from the ``make crossings`` run of 2026-12-25 (design notes, "Crossings").
 
 The wake-up error is explained in the design notes ("Wake-up error after the larger CS"). A trial that runs a closed-loop settling and a normal autozero at the end of the wake-up wait, and shields the CA and CS nodes in the core, gave 1 LSB at ff_hot and an unchanged first code at tt. It is not part of this design because the wake-up bench could not conclude its fixed point at tt and ss_cold with it.
 

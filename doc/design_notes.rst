@@ -228,7 +228,7 @@ Crossings
      - 1.368, 2.082 V
      - 0.3571 us, 202 mV
    * - ff, 1.08 V, 105 C, bcs
-     - no figure in 30 min
+     - no figure in 30 min; 76.93 dB, 78.14, 57.61 deg with KLU
      - 286.6, 64.44 uV, 0.0425
      - 1.636 uA
      - 1.119, 1.856 V
@@ -252,7 +252,7 @@ Crossings
      - 1.343, 2.035 V
      - 0.4395 us, 210.9 mV
    * - ff, 105 C, AVDD 1.08 V, DVDD 1.32 V
-     - no figure in 30 min
+     - no figure in 30 min; 76.93 dB, 78.14, 57.61 deg with KLU
      - 289.1, 65.84 uV, 0.0425
      - 1.636 uA
      - 1.362, 1.859 V
@@ -276,7 +276,7 @@ Crossings
      - 1.364, 2.077 V
      - 0.4708 us, 203.6 mV
 
-bias_start settles within 0.36 to 0.57 us at every crossing, and the noise row and the power-down current hold at every crossing where they were run. The CMFB's phase margin fell just under 55 deg at ff with 1.32 V at -40 C (54.25 deg, in the configuration that starts the first integration) and at ss -40 C with bcs passives (54.11 deg, in the hold configuration), where the fast CMFB loop meets the least load. Three attempts were run at those two crossings on 2026-12-25 (``make build/crossings/ota_loop_ff_cold.txt build/crossings/ota_loop_ss_cold_fast_passives.txt`` in scratch copies of commit 33dd64e, extracted core). (1) The CMFB's bias current 50 % higher (MOC2 of the bias cell 12 um wide instead of 8): 54.13 and 54.06 deg. (2) The current 31 % lower (5.5 um): 54.38 and 54.17 deg. So the amplifier's current hardly moves the margin, which its diode load keeps at a fixed gain. (3) The bypass capacitors across the sense resistors from 11.5 to 14 um a side (0.2 to 0.29 pF), which moves the sense zero down towards the crossover: 55.47 and 55.48 deg, with the differential margin at 76.96 and 76.95 deg and the drawn core clean in DRC and LVS. The third is adopted in the CMFB schematic and the core's layout script; the table above keeps the figures of the earlier run. The loop bench found no figure within its 30 minutes at ff 105 C with 1.08 V and with DVDD alone at 1.32 V, where Newton's method from the settled levels failed and each ac analysis fell back to a 20 us transient. The switch stress is above the kit's ratings at most crossings, as it is at the corners. These misses stand in the pending list.
+bias_start settles within 0.36 to 0.57 us at every crossing, and the noise row and the power-down current hold at every crossing where they were run. The CMFB's phase margin fell just under 55 deg at ff with 1.32 V at -40 C (54.25 deg, in the configuration that starts the first integration) and at ss -40 C with bcs passives (54.11 deg, in the hold configuration), where the fast CMFB loop meets the least load. Three attempts were run at those two crossings on 2026-12-25 (``make build/crossings/ota_loop_ff_cold.txt build/crossings/ota_loop_ss_cold_fast_passives.txt`` in scratch copies of commit 33dd64e, extracted core). (1) The CMFB's bias current 50 % higher (MOC2 of the bias cell 12 um wide instead of 8): 54.13 and 54.06 deg. (2) The current 31 % lower (5.5 um): 54.38 and 54.17 deg. So the amplifier's current hardly moves the margin, which its diode load keeps at a fixed gain. (3) The bypass capacitors across the sense resistors from 11.5 to 14 um a side (0.2 to 0.29 pF), which moves the sense zero down towards the crossover: 55.47 and 55.48 deg, with the differential margin at 76.96 and 76.95 deg and the drawn core clean in DRC and LVS. The third is adopted in the CMFB schematic and the core's layout script; the table above keeps the figures of the earlier run. The loop bench found no figure within its 30 minutes at ff 105 C with 1.08 V and with DVDD alone at 1.32 V, where Newton's method from the settled levels failed and each ac analysis fell back to a 20 us transient. Once the bench solved with KLU, both crossings gave 76.93 dB, 78.14 deg and 57.61 deg (section "OTA offset sample that did not finish"); the other crossings' loop figures in the table come from the earlier runs with Sparse 1.3. The switch stress is above the kit's ratings at most crossings, as it is at the corners. These misses stand in the pending list.
 
 OTA common mode latched low in three mismatch samples
 ----------------------------------------------------
@@ -340,7 +340,13 @@ The planted share-switch slip lowers the share ratio. On the transfer deck at ss
 OTA offset sample that did not finish
 -------------------------------------
 
-In the clean-clone CI run of commit 4d04031 (2026-12-25) the ``ota_offset`` deck of mismatch sample 26 at tt passed its operating point and then made no progress that its log shows until the sign-off stopped it, so the row had no figure and failed. The other 29 samples gave -0.096 to -0.049 mV after autozero, with a 3 sigma band of -0.111 to -0.045 mV against the limit of 0.5 mV. The same sample had also run for more than 29 minutes in the CI run of commit 83aa851, which was stopped for other reasons. Copies of that deck, one with the CMFB bypass of 0.29 pF as drawn and one with the extracted netlist's bypass set back to 0.2 pF, were both still in their transient after 30 minutes, where a sample takes about 5, and were then stopped, so the wider bypass is not shown to be the cause. The cause is not found, and the row stands in the pending list as not measured.
+In the clean-clone CI run of commit 4d04031 (2026-12-25) the ``ota_offset`` deck of mismatch sample 26 at tt ran into the bench's 30-minute limit, so the row had no figure and failed. The other 29 samples gave -0.096 to -0.049 mV after autozero. The same sample had also run for more than 29 minutes in the CI run of commit 83aa851. Copies of the deck with the CMFB bypass at 0.29 pF and at 0.2 pF both ran past 30 minutes, so the wider bypass was not the cause.
+
+Cause: copies of that sample's deck run to 2 ns, 50 ns, 0.25 us and 1.5 us (2026-12-25, one thread each) spent about 330 s before the first time point. Sample 25 needed 16 s for the same 10 ns. In sample 26 dynamic and true gmin stepping failed on the power-down operating point, and Sparse 1.3 reached it only by source stepping. The transient that followed took the same time points as sample 25 (444 and 447 to 0.3 us), but ``rusage all`` showed 106 s of LU factorisation against 7.4 s, with load times of 7.7 and 6.5 s. The pivot order that the stepping left behind made every factorisation about 14 times dearer, and the copy run to 1.5 us took 717 s on the loaded machine, so the whole 6.4 us ran past 30 minutes.
+
+Fix: the deck now solves with KLU (``.option klu``), which orders the matrix by AMD. With KLU, sample 26 found its operating point by dynamic gmin stepping and ran the whole deck in 101 s. Sample 25 gave the same figures as the CI run to six digits (-0.0947811 against -0.0947809 mV), in 111 s, where a sample had taken about 4 minutes in the CI run. ``signoff sim signoff/adc.toml ota_offset --corner tt`` (2026-12-25, four cores, the extracted core and filter) then finished all 30 samples. They gave -0.096 to -0.049 mV after autozero, sample 26 -0.074 mV, and a 3 sigma band of -0.111 to -0.046 mV against 0.5 mV.
+
+``ota_loop`` at the crossings ff 105 C with AVDD at 1.08 V and DVDD at 1.08 or 1.32 V had given no figure within 30 minutes. Its operating points fall back to transient ones there. ``benches/ota_loop.sp`` now solves with KLU as well. ``signoff sim mk/crossings.toml ota_loop --corner ff_hot_low,ff_hot_dvdd_high`` (2026-12-25, extracted core) finished at both crossings, with a DC gain of 76.93 dB, a differential margin of 78.14 deg and a CMFB margin of 57.61 deg at each. ``signoff sim signoff/adc.toml ota_loop --corner tt,ff_hot,ss_cold`` with KLU gave 79.1566 dB, 78.0624 deg and 57.5296 deg as worst figures, where the CI run of commit 4d04031 had 79.1566 dB, 78.0638 deg and 57.5297 deg. The drawn core's deck made from it (``tools/core_deck.py``) leaves KLU out: with KLU, its autozero operating point failed at tt with "timestep too small" (``signoff sim signoff/integrator.toml ota_loop --corner tt``, 2026-12-25), so that deck keeps Sparse 1.3, as before.
 
 Sequencer testbench, reset test and flow
 ----------------------------------------

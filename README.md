@@ -39,7 +39,7 @@ The figures below come from a local run of `signoff run signoff/adc.toml -j 4` o
 | Analog current in power-down | at most 5 uA | 1.82 uA | extracted core and filter, adc, adc_pd, ff_hot |
 | First code after wake-up against the settled code | at most 2 LSB | **3 to 7 LSB, not met** after three recorded attempts | extracted core and filter, adc, adc_wake, worst at ss_cold |
 | Wake-up to the first valid code | at most 5 us | 4.26 us | extracted core and filter, adc, adc_wake |
-| OTA offset after autozero, 3 sigma of 30 | within 0.5 mV | -0.112 to -0.053 mV; **not measured** in the clean-clone CI run of commit 4d04031, where sample 26 did not finish (the other 29 gave -0.096 to -0.049 mV) | extracted core and filter, adc, ota_offset, tt |
+| OTA offset after autozero, 3 sigma of 30 | within 0.5 mV | -0.111 to -0.046 mV (samples from -0.096 to -0.049 mV) | extracted core and filter, adc, ota_offset, tt, `signoff sim signoff/adc.toml ota_offset --corner tt`, 2026-12-25 |
 | Whole-ADC offset after autozero (stretch) | within 12 LSB | -7.0 to +5.4 LSB (samples from -3.5 to +2.5 LSB) | extracted core and filter, adc, adc_offset, tt, 10 samples |
 | Bias start-up to 1 % | at most 1.5 us | 0.44 to 0.63 us, worst at ss_cold | schematic, adc, bias_start |
 | Model SNDR, full-scale tone near Nyquist, ss_cold | at least 56 dB (58 dB stretch) | 58.98 dB without mismatch (ENOB 9.505, SFDR 76.99 dB, DNL 0.80 LSB, INL 0.66 LSB); the sign-off runs ten mismatch samples | model, its parameters from the block decks on the extracted core at ss_cold, run by hand on 2026-12-25 (design notes, "Behavioural model and its parameters") |
