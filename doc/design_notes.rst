@@ -164,6 +164,8 @@ A second set of trials looked at the linear solver. ngspice 45 factors the matri
 
 A fourth trial capped the time step at 1 ns (``.tran 5n 22545n 0 1n``), since the steps had grown to 1.6 to 1.9 ns before each stop and a shortened copy of the ss_cold deck ran past 2.5 us with the cap (at 0.5 ns too), where it had stopped at 2.43 us without it. The whole ``adc_dc`` bench was then run with the cap on 2026-12-25 (``signoff sim signoff/adc.toml adc_dc`` into ``build/f9``, three corners side by side). ss_cold ran through in 24 minutes with the codes 32, 168, 305, 442, 579, 716, 852 and 990 (INL 0.643 LSB) and tt ran through in 28 minutes, but ff_hot, which had run through without the cap, stopped at 8.92238 us on the same pnp. The cap therefore moves the stall like the other trials and was not adopted; ``tools/adcbench.py`` runs without it.
 
+A fifth trial, run on 2026-12-25 on copies of the first-attempt decks (reltol 1e-3) of the clean-clone CI run of commit 4d04031, reproduced both stalls exactly: ``adc_dc`` at ss_cold stopped at 12.2675 us, and ``adc_offset`` sample 1 at tt at 2.33873 us. A copy of the kit's pnpMPA model with ``irb = 0`` was then tried. This drops the base-resistance modulation, which begins at 1 fA, and takes the base resistance from about RBM to about RB. With it, adc_offset ran through, and adc_dc passed 12.27 us but stopped at 17.5998 us on the same pnp. So this change only moves the stall as well. The project does not alter the kit's model, and nothing of the trial is kept.
+
 Every stop so far lies 6 to 17 ns after a falling clock edge, while the comparator regenerates and the bit's share or reset draws its current from AVDD. ngspice's BJT convergence test compares the collector and base currents that the last Vbe predicts with the evaluated ones within reltol, so Vbe must settle within about reltol times VT between Newton iterations (20 to 26 uV at reltol 1e-3), where a node voltage may move 0.8 mV. The XSPICE bridges register no convergence items and the OSDI devices name themselves when they limit, so the pnp named in the message is the device that failed last. Why it keeps failing at steps of 1e-20 s, where its capacitances pin every node, is not found. The finding stays open in the pending list, and the repeat at reltol 1e-4 stays the fallback. Each run that stops keeps its first log as ``NAME.stalled.log``, and the bench says on its log that it repeated the run.
 
 Share switch took charge from the shared nodes
@@ -406,4 +408,4 @@ The whole-ADC benches simulate the extracted core, which roughly doubles their t
      - 11 to 14 CPU seconds at the crossings
      - the switch stress, run by ``make sw_boot`` and the tests
 
-The stalled adc_dc and adc_wake runs set the wall time of the sign-off, which took 111 minutes for its simulations in that loaded local run, against the 30 minutes aimed at. The last clean-clone CI run that landed took 3652 s. The clean-clone CI run of commit 4d04031 on 2026-12-25 took 2 hours 9 minutes of wall time on 8 cores (17:27 to 19:36), most of it in the adc configuration's stalled-and-repeated whole-ADC runs, the ota_offset sample that ran into its 30-minute limit, the model bench's ten samples and the share-switch fault's ten model samples (its faults took 2800 s); it ended with the integrator in SIGNOFF PASS and the adc configuration in SIGNOFF FAIL on that unmeasured offset row alone, every planted fault caught.
+The stalled adc_dc and adc_wake runs set the wall time of the sign-off, which took 111 minutes for its simulations in that loaded local run, against the 30 minutes aimed at. The last clean-clone CI run that landed took 3652 s. The clean-clone CI run of commit 4d04031 on 2026-12-25 took 2 hours 9 minutes of wall time on 8 cores (17:27 to 19:36), most of it in the adc configuration's stalled-and-repeated whole-ADC runs, the ota_offset sample that ran into its 30-minute limit, the model bench's ten samples and the share-switch fault's ten model samples (its faults took 2800 s); it ended with the integrator in SIGNOFF PASS and the adc configuration in SIGNOFF FAIL on that unmeasured offset row alone, every planted fault caught. The clean-clone CI run of commit 1c4d9e6, which solves the offset deck with KLU, took 2 hours 3 minutes (2026-12-25 22:51 to 2026-12-26 00:55 UTC) on the same machine. In it, the offset bench finished all 30 samples, and the first attempts of adc_dc at ss_cold and of adc_offset's sample 1 stalled and were repeated. The faults took 3147 s. The integrator ended in SIGNOFF PASS and the adc configuration in SIGNOFF OPEN, with wakeup_error and model_agreement as its only misses, both on the pending list, and every planted fault caught.
