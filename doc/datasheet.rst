@@ -117,7 +117,7 @@ Characteristics
 
 The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, ss devices, wcs passives) and ff_hot (1.32 V, 105 C, ff devices, bcs passives). Minimum and Maximum span the corners that the row is run at, and Typical is the tt figure. A single figure goes in the column that the specification limits. A dash means that no figure is quoted for that column.
 
-The Source column says what was simulated. Extracted core means the whole ADC with the integrator core and the comparator filter from their extracted layouts, and the bias cell and the comparator as schematics. Schematic means the OTA, CMFB, bias cell and comparator as schematics with the extracted filter. The sign-off run is the local run of ``signoff run signoff/adc.toml -j 4`` on 2026-12-25 on the design of commit 2f8c065, together with ``signoff run signoff/integrator.toml`` on the same design. The noise rows are run at 105 C with the process and supply of each corner, and their figures are estimates from .noise, because ngspice has no periodic noise analysis.
+The Source column says what was simulated. Extracted core means the whole ADC with the integrator core and the comparator filter from their extracted layouts, and the bias cell and the comparator as schematics. Schematic means the OTA, CMFB, bias cell and comparator as schematics with the extracted filter. The sign-off run is the clean-clone CI run of commit 1c4d9e6 (``.ci/run``, 2026-12-25 22:51 to 2026-12-26 00:55 UTC), which makes ``signoff run signoff/adc.toml`` (SIGNOFF OPEN) and ``signoff run signoff/integrator.toml`` (SIGNOFF PASS). Later commits change only documents. The noise rows are run at 105 C with the process and supply of each corner, and their figures are estimates from .noise, because ngspice has no periodic noise analysis.
 
 .. list-table::
    :header-rows: 1
@@ -153,85 +153,85 @@ The Source column says what was simulated. Extracted core means the whole ADC wi
    * - INL, eight DC inputs, straight-line fit, at tt
      - at most 1.5 LSB
      - -
-     - 0.464 LSB
+     - 0.774 LSB
      - -
      - extracted core
-     - sign-off run, adc_dc
+     - sign-off run, adc_dc, tt
    * - INL, eight DC inputs, straight-line fit, every corner
      - at most 3 LSB
-     - 0.464 LSB (tt)
-     - 0.464 LSB
-     - 0.929 LSB (ff_hot), 0.726 LSB at ss_cold
+     - 0.726 LSB (ss_cold)
+     - 0.774 LSB
+     - 1.036 LSB (ff_hot)
      - extracted core
      - sign-off run, adc_dc
    * - Gain error, raw
      - reported
-     - -0.83 %
-     - -
-     - +0.03 %
+     - -0.83 % (ss_cold)
+     - -0.22 %
+     - +0.06 % (ff_hot)
      - extracted core
      - sign-off run, adc_dc
    * - Offset, raw
      - reported
-     - -1.6 LSB
-     - -
-     - -1.3 LSB
+     - -1.5 LSB (tt, ff_hot)
+     - -1.5 LSB
+     - -1.1 LSB (ss_cold)
      - extracted core
-     - ``signoff run signoff/adc.toml`` of 2026-12-25 on commit 34fd839, adc_dc
+     - sign-off run, adc_dc
    * - Whole-ADC offset after autozero, comparator untrimmed, 3 sigma of 10 mismatch samples (stretch)
      - within 12 LSB
-     - -7.0 LSB
+     - -6.8 LSB
      - -
      - +5.4 LSB
      - extracted core
      - sign-off run, adc_offset, tt
    * - Input-referred noise, kT/C and comparator, at 105 C, estimated from .noise
      - at most 300 uV
-     - 258.6 uV (ss_cold)
-     - 273.5 uV
-     - 291.3 uV (ff_hot)
+     - 258.4 uV (ss_cold)
+     - 273.2 uV
+     - 291.0 uV (ff_hot)
      - schematic
-     - ``signoff sim signoff/adc.toml noise`` at each corner, 2026-12-25, on commit 2f8c065 with the noise bench mended
+     - sign-off run, noise
    * - Comparator share of the noise at 105 C, estimated from .noise
      - at most 200 uV
-     - 47.1 uV
-     - -
-     - 64.5 uV
+     - 47.1 uV (ss_cold)
+     - 54.7 uV
+     - 64.5 uV (ff_hot)
      - schematic
-     - as above
+     - sign-off run, noise
    * - Averaging fraction of the autozero (project row)
      - at most 1/16
-     - 0.041
-     - -
-     - 0.043
+     - 0.041 (ss_cold)
+     - 0.042
+     - 0.043 (ff_hot)
      - schematic
-     - as above
+     - sign-off run, noise
    * - OTA DC gain, loaded by the integrator
      - at least 66 dB
      - 79.2 dB (ff_hot)
-     - -
-     - 81.6 dB
+     - 81.2 dB
+     - 81.6 dB (ss_cold)
      - extracted core
      - sign-off run, ota_loop
    * - OTA differential phase margin
      - at least 55 deg
      - 78.1 deg (tt)
      - 78.1 deg
-     - 78.7 deg
+     - 78.6 deg (ss_cold)
      - extracted core
      - sign-off run, ota_loop
    * - CMFB phase margin
      - at least 55 deg
-     - 56.4 deg (ff_hot)
-     - -
-     - 61.3 deg
+     - 57.5 deg (ff_hot)
+     - 58.8 deg
+     - 62.3 deg (ss_cold)
      - extracted core
      - sign-off run, ota_loop
    * - Differential phase margin of the drawn core, bias currents 15 % below and above
      - at least 55 deg
-     - 76.2 deg (tt)
-     - 76.2 deg
-     - 78.1 deg
+     - 75.8 deg (tt)
+     - 75.8 deg
+     - 78.0 deg (ff_hot)
      - extracted core
      - sign-off run, signoff/integrator.toml, ota_loop
    * - Halving ratio error of C1 and C2 (project row, stretch)
@@ -247,33 +247,33 @@ The Source column says what was simulated. Extracted core means the whole ADC wi
      - -
      - -0.046 mV
      - extracted core
-     - ``signoff sim signoff/adc.toml ota_offset --corner tt``, 2026-12-25
+     - sign-off run, ota_offset, tt
    * - OTA input offset before autozero, 3 sigma of 30 mismatch samples
      - reported
+     - -0.98 mV
      - -
-     - -
-     - -
+     - +1.22 mV
      - extracted core
-     - not quoted from the sign-off run
+     - sign-off run, ota_offset, tt
    * - Analog power at 500 kS/s, tt
      - at most 700 uW
      - -
-     - 661.1 uW
+     - 660.7 uW
      - -
      - extracted core
-     - sign-off run, adc_wake
+     - sign-off run, adc_wake, tt
    * - AVDD current in power-down, ff_hot
      - at most 5 uA
      - -
      - -
      - 1.82 uA
      - extracted core
-     - sign-off run, adc_pd
+     - sign-off run, adc_pd, ff_hot
    * - Wake-up, PD release to the first valid code
      - at most 5 us
      - -
      - -
-     - 4.26 us
+     - 4.26 us (every corner)
      - extracted core
      - sign-off run, adc_wake
    * - First code after wake-up against the settled code, 3 mV OTA offset
@@ -285,53 +285,53 @@ The Source column says what was simulated. Extracted core means the whole ADC wi
      - sign-off run, adc_wake
    * - Bias start-up to 1 %
      - at most 1.5 us
-     - 0.44 us
-     - -
+     - 0.44 us (ff_hot)
+     - 0.50 us
      - 0.63 us (ss_cold)
      - schematic
      - sign-off run, bias_start
    * - Model SNDR, full-scale input near Nyquist, ss_cold, 10 mismatch samples
      - at least 56 dB (58 dB stretch)
-     - 58.98 dB (no mismatch)
+     - 57.72 dB (sample 6; misses the 58 dB stretch target)
      - -
-     - 58.98 dB (no mismatch)
+     - 59.26 dB
      - model
-     - model on the block decks at ss_cold without mismatch, 2026-12-25; each sign-off runs ten mismatch samples
+     - sign-off run, model, ss_cold
    * - Model ENOB, same input
      - reported
-     - 9.505
+     - 9.296
      - -
-     - 9.505
+     - 9.552
      - model
-     - model on the block decks at ss_cold without mismatch, 2026-12-25; each sign-off runs ten mismatch samples
+     - sign-off run, model, ss_cold
    * - Model SFDR, same input
      - reported
-     - 76.99 dB
+     - 73.55 dB
      - -
-     - 76.99 dB
+     - 83.58 dB
      - model
-     - model on the block decks at ss_cold without mismatch, 2026-12-25; each sign-off runs ten mismatch samples
+     - sign-off run, model, ss_cold
    * - Model DNL, code density of a ramp
      - reported
+     - 0.469 LSB
      - -
-     - -
-     - 0.80 LSB (ss_cold)
+     - 1.595 LSB (sample 6)
      - model
-     - model on the block decks at ss_cold without mismatch, 2026-12-25; each sign-off runs ten mismatch samples
+     - sign-off run, model, ss_cold
    * - Model INL, code density of a ramp, end-point
      - reported
+     - 0.426 LSB
      - -
-     - -
-     - 0.66 LSB (ss_cold)
+     - 1.594 LSB (sample 6)
      - model
-     - model on the block decks at ss_cold without mismatch, 2026-12-25; each sign-off runs ten mismatch samples
+     - sign-off run, model, ss_cold
    * - Model codes against the transistor codes, eight DC inputs, every corner
      - at most 1.5 LSB
      - -
-     - -
-     - 2 LSB at ff_hot, not met; 1 LSB at tt and ss_cold
+     - 1 LSB
+     - 2 LSB (ff_hot), **not met**; 1 LSB at ss_cold
      - model and extracted core
-     - adc_dc in the clean-clone CI run of commit 83aa851, 2026-12-25
+     - sign-off run, adc_dc
    * - Failures of the sequencer's testbench around the ADC model
      - 0
      - -
@@ -375,7 +375,7 @@ The Source column says what was simulated. Extracted core means the whole ADC wi
      - routed sequencer
      - ``make flow``, 2026-12-25
 
-The raw offset comes from the earlier sign-off run on commit 34fd839, which simulated the extracted core without the drawn comparator filter, because the figures quoted from the run on commit 2f8c065 do not include it. The whole-ADC offset is set by the untrimmed comparator, and its ten samples ranged from -3.5 to +2.5 LSB. The run noted for each figure is the only source of that figure, and each CI run prints every figure again.
+The whole-ADC offset is set by the untrimmed comparator, and its ten samples ranged from -3.5 to +2.5 LSB. The model's ten mismatch samples differ in their share ratio, residual and comparator offset, which the transfer and comparator decks of each sample give. The run noted for each figure is the only source of that figure, and each CI run prints every figure again.
 
 What is not met
 ---------------
@@ -396,7 +396,7 @@ These rows are unmet and stay among the open items of the sign-off. The best fig
      - 1.364 V at ff_hot
    * - Model codes against the transistor codes, eight DC inputs
      - at most 1.5 LSB
-     - 2 LSB at ff_hot (1 LSB at tt and ss_cold), clean-clone CI run of commit 83aa851
+     - 2 LSB at ff_hot (1 LSB at tt and ss_cold), sign-off run, adc_dc
    * - Boosted gate against the body of the bootstrapped switch devices
      - the PDK's oxide rating of 1.65 V
      - 2.05 V at ff_hot (``make sw_boot``, 2026-12-25); bodies in an isolated p-well gave 1.37 V in the switch bench, but the core is not redrawn
@@ -433,4 +433,4 @@ Shares of the input-referred noise estimate at 105 C, made by ``tools/datasheet_
 
 .. image:: plots/integrator_layout.png
 
-The drawn integrator core, made by ``make layout_png`` from the GDS that ``layout/integrator.tcl`` draws, committed with commit 34fd839. The core's GDS has not changed since.
+The drawn integrator core, made by ``make layout_png`` from the GDS that ``layout/integrator.tcl`` draws, redrawn with commit 83aa851, which widened the CMFB's bypass capacitors. The core's GDS has not changed since, and the picture made again from this commit's GDS is the same.

@@ -342,7 +342,7 @@ The planted share-switch slip lowers the share ratio. On the transfer deck at ss
 OTA offset sample that did not finish
 -------------------------------------
 
-In the clean-clone CI run of commit 4d04031 (2026-12-25) the ``ota_offset`` deck of mismatch sample 26 at tt ran into the bench's 30-minute limit, so the row had no figure and failed. The other 29 samples gave -0.096 to -0.049 mV after autozero. The same sample had also run for more than 29 minutes in the CI run of commit 83aa851. Copies of the deck with the CMFB bypass at 0.29 pF and at 0.2 pF both ran past 30 minutes, so the wider bypass was not the cause.
+In the clean-clone CI run of commit 4d04031 (2026-12-25) the ``ota_offset`` deck of mismatch sample 26 at tt ran into the bench's 30-minute limit, so the row had no figure and failed. The other 29 samples gave -0.096 to -0.049 mV after autozero. The same sample had also run for more than 29 minutes in the CI run of commit 83aa851. Copies of the deck with the CMFB bypass at 0.29 pF and at 0.2 pF both ran past 30 minutes, so the wider bypass was not the cause. The pending row then written for it was keyed ``adc:spec:ota_offset``, the bench's name, while the sign-off's items are the rows ``ota_offset_az`` and ``ota_offset_raw``, so it covered nothing, and the CI run of commit 74d582a ended SIGNOFF FAIL on the row. A pending key names a row of the limits file; the row was removed once the sample finished.
 
 Cause: copies of that sample's deck run to 2 ns, 50 ns, 0.25 us and 1.5 us (2026-12-25, one thread each) spent about 330 s before the first time point. Sample 25 needed 16 s for the same 10 ns. In sample 26 dynamic and true gmin stepping failed on the power-down operating point, and Sparse 1.3 reached it only by source stepping. The transient that followed took the same time points as sample 25 (444 and 447 to 0.3 us), but ``rusage all`` showed 106 s of LU factorisation against 7.4 s, with load times of 7.7 and 6.5 s. The pivot order that the stepping left behind made every factorisation about 14 times dearer, and the copy run to 1.5 us took 717 s on the loaded machine, so the whole 6.4 us ran past 30 minutes.
 

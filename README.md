@@ -20,34 +20,34 @@ boxwood-sar is a 10-bit, 500 kS/s successive-approximation ADC for an industrial
 
 ## Results
 
-The figures below come from a local run of `signoff run signoff/adc.toml -j 4` on 2026-12-25 on the design of commit 2f8c065, in which every whole-ADC bench simulates the extracted core and the extracted comparator filter, and from `signoff run signoff/integrator.toml` on the same design, which ended in SIGNOFF PASS. In that run the noise bench stopped, because it looked for the filter's resistor by its schematic name. The noise rows come from `signoff sim signoff/adc.toml noise` at each corner after that was mended (2026-12-25). A row that names another run comes from that run. Each CI run prints every figure again, and `build/signoff/*/spec/table.md` keeps them. Rows that are not met and parts that are not built yet are listed in `signoff/pending`. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, ss devices, wcs passives) and ff_hot (1.32 V, 105 C, ff devices, bcs passives).
+The figures below come from the clean-clone CI run of commit 1c4d9e6 (`.ci/run`, 2026-12-25 22:51 to 2026-12-26 00:55 UTC). That run makes `signoff run signoff/adc.toml`, in which every whole-ADC bench simulates the extracted core and the extracted comparator filter and which ended in SIGNOFF OPEN, and `signoff run signoff/integrator.toml`, which ended in SIGNOFF PASS. Later commits change only documents. A row that names another run comes from that run. Each CI run prints every figure again, and `build/signoff/*/spec/table.md` keeps them. Rows that are not met and parts that are not built yet are listed in `signoff/pending`. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, ss devices, wcs passives) and ff_hot (1.32 V, 105 C, ff devices, bcs passives).
 
 | Row | Specification | Result | Source, configuration, bench and corner |
 |---|---|---|---|
-| Linearity at typical | at most 1.5 LSB | 0.464 LSB | extracted core and filter, adc, adc_dc, tt |
-| Linearity at every corner | at most 3 LSB | 0.464 to 0.929 LSB (0.726 at ss_cold) | extracted core and filter, adc, adc_dc, worst at ff_hot |
-| Raw gain error | reported | -0.83 to +0.03 % | extracted core and filter, adc, adc_dc |
-| Noise, kT/C and comparator, at 105 C | at most 300 uV | 273.5 uV at tt, 258.6 at ss_cold, 291.3 at ff_hot | schematic of the OTA, CMFB, bias and comparator with the extracted filter, adc, noise (the bench holds no integrator) |
-| Comparator noise at 105 C | at most 200 uV | 47.1 to 64.5 uV | as above, adc, noise |
-| Averaging fraction of the autozero (project row) | at most 1/16 | 0.041 to 0.043 | as above, adc, noise |
-| OTA DC gain, loaded | at least 66 dB | 79.2 to 81.6 dB, worst at ff_hot | extracted core and filter, adc, ota_loop |
-| Differential phase margin | at least 55 deg | 78.1 to 78.7 deg, worst at tt | extracted core and filter, adc, ota_loop |
-| CMFB phase margin | at least 55 deg | 56.4 to 61.3 deg, worst at ff_hot | extracted core and filter, adc, ota_loop |
-| Differential phase margin of the drawn core | at least 55 deg | 76.2 to 78.1 deg, worst at tt | extracted core and filter, fed with the bias cell's currents from ideal sources 15 % below and above, integrator, ota_loop |
+| Linearity at typical | at most 1.5 LSB | 0.774 LSB | extracted core and filter, adc, adc_dc, tt |
+| Linearity at every corner | at most 3 LSB | 0.726 to 1.036 LSB (0.774 at tt) | extracted core and filter, adc, adc_dc, worst at ff_hot |
+| Raw gain error | reported | -0.83 to +0.06 % | extracted core and filter, adc, adc_dc, tt, ss_cold and ff_hot |
+| Noise, kT/C and comparator, at 105 C | at most 300 uV | 273.2 uV at tt, 258.4 at ss_cold, 291.0 at ff_hot | schematic of the OTA, CMFB, bias and comparator with the extracted filter, adc, noise (the bench holds no integrator) |
+| Comparator noise at 105 C | at most 200 uV | 47.1 to 64.5 uV, worst at ff_hot | as above, adc, noise |
+| Averaging fraction of the autozero (project row) | at most 1/16 | 0.041 to 0.043, worst at ff_hot | as above, adc, noise |
+| OTA DC gain, loaded | at least 66 dB | 79.2 to 81.6 dB, worst at ff_hot | extracted core and filter, adc, ota_loop, tt, ss_cold and ff_hot |
+| Differential phase margin | at least 55 deg | 78.1 to 78.6 deg, worst at tt | extracted core and filter, adc, ota_loop, tt, ss_cold and ff_hot |
+| CMFB phase margin | at least 55 deg | 57.5 to 62.3 deg, worst at ff_hot | extracted core and filter, adc, ota_loop, tt, ss_cold and ff_hot |
+| Differential phase margin of the drawn core | at least 55 deg | 75.8 to 78.0 deg, worst at tt | extracted core and filter, fed with the bias cell's currents from ideal sources 15 % below and above, integrator, ota_loop, tt, ss_cold and ff_hot |
 | Halving ratio of C1 and C2 (project row, stretch) | 0.1 % target | 0.077 % at tt, 0.163 % at ss_cold, 0.086 % at ff_hot | extracted core and filter with the bias cell as schematic, integrator, halving |
-| Analog power at 500 kS/s | at most 700 uW | 661.1 uW | extracted core and filter, adc, adc_wake, tt |
+| Analog power at 500 kS/s | at most 700 uW | 660.7 uW | extracted core and filter, adc, adc_wake, tt |
 | Analog current in power-down | at most 5 uA | 1.82 uA | extracted core and filter, adc, adc_pd, ff_hot |
-| First code after wake-up against the settled code | at most 2 LSB | **3 to 7 LSB, not met** after three recorded attempts | extracted core and filter, adc, adc_wake, worst at ss_cold |
-| Wake-up to the first valid code | at most 5 us | 4.26 us | extracted core and filter, adc, adc_wake |
-| OTA offset after autozero, 3 sigma of 30 | within 0.5 mV | -0.111 to -0.046 mV (samples from -0.096 to -0.049 mV) | extracted core and filter, adc, ota_offset, tt, `signoff sim signoff/adc.toml ota_offset --corner tt`, 2026-12-25 |
-| Whole-ADC offset after autozero (stretch) | within 12 LSB | -7.0 to +5.4 LSB (samples from -3.5 to +2.5 LSB) | extracted core and filter, adc, adc_offset, tt, 10 samples |
-| Bias start-up to 1 % | at most 1.5 us | 0.44 to 0.63 us, worst at ss_cold | schematic, adc, bias_start |
-| Model SNDR, full-scale tone near Nyquist, ss_cold | at least 56 dB (58 dB stretch) | 58.98 dB without mismatch (ENOB 9.505, SFDR 76.99 dB, DNL 0.80 LSB, INL 0.66 LSB); the sign-off runs ten mismatch samples | model, its parameters from the block decks on the extracted core at ss_cold, run by hand on 2026-12-25 (design notes, "Behavioural model and its parameters") |
-| Model codes against the transistors' on the eight DC points | at most 1.5 LSB | **2 LSB at ff_hot, not met** after three recorded attempts; 1 LSB at tt and ss_cold | model against adc_dc on the extracted core, clean-clone CI run of commit 83aa851 (2026-12-25) |
+| First code after wake-up against the settled code | at most 2 LSB | **3 to 7 LSB, not met** after three recorded attempts (5 at tt, 7 at ss_cold, 3 at ff_hot) | extracted core and filter, adc, adc_wake, worst at ss_cold |
+| Wake-up to the first valid code | at most 5 us | 4.26 us at every corner | extracted core and filter, adc, adc_wake, tt, ss_cold and ff_hot |
+| OTA offset after autozero, 3 sigma of 30 | within 0.5 mV | -0.111 to -0.046 mV (samples from -0.096 to -0.049 mV) | extracted core and filter, adc, ota_offset, tt, 30 samples |
+| Whole-ADC offset after autozero (stretch) | within 12 LSB | -6.8 to +5.4 LSB (samples from -3.5 to +2.5 LSB) | extracted core and filter, adc, adc_offset, tt, 10 samples |
+| Bias start-up to 1 % | at most 1.5 us | 0.44 to 0.63 us, worst at ss_cold | schematic, adc, bias_start, tt, ss_cold and ff_hot |
+| Model SNDR, full-scale tone near Nyquist, ss_cold | at least 56 dB (58 dB stretch) | 57.72 to 59.26 dB over ten mismatch samples (ENOB 9.296 to 9.552, SFDR 73.55 to 83.58 dB); the 58 dB stretch target is missed in sample 6 | model, its parameters from the block decks on the extracted core of each sample, adc, model, ss_cold, 10 samples |
+| Model codes against the transistors' on the eight DC points | at most 1.5 LSB | **2 LSB at ff_hot, not met** after three recorded attempts; 1 LSB at tt and ss_cold | model against adc_dc on the extracted core, adc, adc_dc, tt, ss_cold and ff_hot |
 | Failures of the sequencer's testbench, and unknown outputs in its reset test | 0 and 0 | 0 of 109 codes and every timing check, and 0 in 630 checks | RTL in Icarus, `make logic`, 2026-12-25 |
 | Routing violations, and setup and hold slack at 5 % derate | 0, and at least 0 ns | 0 violations, setup 19.820 ns (slow) and 20.350 ns (fast), hold 0.373 ns (slow) and 0.097 ns (fast) | routed sequencer, `make flow`, 2026-12-25 |
 
-The noise figures are estimates from .noise, because ngspice has no periodic noise analysis. The design notes record the three attempts that took the noise estimate from 615 to 293 uV at ff_hot, and what they cost. The whole-ADC offset is set by the untrimmed comparator, and the extracted filter changes which random values each mismatch sample draws, so its ten samples differ from those of earlier runs.
+The noise figures are estimates from .noise, because ngspice has no periodic noise analysis. The design notes record the three attempts that took the noise estimate from 615 to 293 uV at ff_hot, and what they cost. The whole-ADC offset is set by the untrimmed comparator.
 
 ## Pins
 
