@@ -150,35 +150,35 @@ The Source column says what was simulated. Extracted core means the whole ADC wi
      - -
      - design
      - -
-   * - INL, eight DC inputs, straight-line fit, at tt
+   * - INL, eight DC inputs in the first conversions after PD is released, straight-line fit, at tt
      - at most 1.5 LSB
      - -
      - 0.774 LSB
      - -
      - extracted core
      - sign-off run, adc_dc, tt
-   * - INL, eight DC inputs, straight-line fit, every corner
+   * - INL, eight DC inputs in the first conversions after PD is released, straight-line fit, every corner
      - at most 3 LSB
      - 0.726 LSB (ss_cold)
      - 0.774 LSB
      - 1.036 LSB (ff_hot)
      - extracted core
      - sign-off run, adc_dc
-   * - Gain error, raw
+   * - Gain error, raw, first conversions after PD is released
      - reported
      - -0.83 % (ss_cold)
      - -0.22 %
      - +0.06 % (ff_hot)
      - extracted core
      - sign-off run, adc_dc
-   * - Offset, raw
+   * - Offset, raw, first conversions after PD is released
      - reported
      - -1.5 LSB (tt, ff_hot)
      - -1.5 LSB
      - -1.1 LSB (ss_cold)
      - extracted core
      - sign-off run, adc_dc
-   * - Whole-ADC offset after autozero, comparator untrimmed, 3 sigma of 10 mismatch samples (stretch)
+   * - Whole-ADC offset in the first conversion after PD is released, comparator untrimmed, 3 sigma of 10 mismatch samples (stretch)
      - within 12 LSB
      - -6.8 LSB
      - -
@@ -241,7 +241,7 @@ The Source column says what was simulated. Extracted core means the whole ADC wi
      - 0.163 % (ss_cold)
      - extracted core, bias cell as schematic
      - sign-off run, signoff/integrator.toml, halving
-   * - OTA input offset after autozero, 3 sigma of 30 mismatch samples
+   * - OTA input offset after the wake-up autozero and three averaging cycles, 3 sigma of 30 mismatch samples
      - within 0.5 mV
      - -0.111 mV
      - -
@@ -290,35 +290,35 @@ The Source column says what was simulated. Extracted core means the whole ADC wi
      - 0.63 us (ss_cold)
      - schematic
      - sign-off run, bias_start
-   * - Model SNDR, full-scale input near Nyquist, ss_cold, 10 mismatch samples
+   * - Model SNDR, full-scale input near Nyquist, ss_cold, 10 mismatch samples, residual offset of the first autozero after power-down
      - at least 56 dB (58 dB stretch)
      - 57.72 dB (sample 6; misses the 58 dB stretch target)
      - -
      - 59.26 dB
      - model
      - sign-off run, model, ss_cold
-   * - Model ENOB, same input
+   * - Model ENOB, same input and residual
      - reported
      - 9.296
      - -
      - 9.552
      - model
      - sign-off run, model, ss_cold
-   * - Model SFDR, same input
+   * - Model SFDR, same input and residual
      - reported
      - 73.55 dB
      - -
      - 83.58 dB
      - model
      - sign-off run, model, ss_cold
-   * - Model DNL, code density of a ramp
+   * - Model DNL, code density of a ramp, same residual
      - reported
      - 0.469 LSB
      - -
      - 1.595 LSB (sample 6)
      - model
      - sign-off run, model, ss_cold
-   * - Model INL, code density of a ramp, end-point
+   * - Model INL, code density of a ramp, end-point, same residual
      - reported
      - 0.426 LSB
      - -
@@ -376,6 +376,10 @@ The Source column says what was simulated. Extracted core means the whole ADC wi
      - ``make flow``, 2026-12-25
 
 The whole-ADC offset is set by the untrimmed comparator, and its ten samples ranged from -3.5 to +2.5 LSB. The model's ten mismatch samples differ in their share ratio, residual and comparator offset, which the transfer and comparator decks of each sample give. The run noted for each figure is the only source of that figure, and each CI run prints every figure again.
+
+The INL, raw gain, raw offset and whole-ADC offset rows hold for the first conversions after PD is released. adc_dc converts its eight inputs in the first eight conversions after the release, and adc_offset converts zero in the first, so every code is converted before the averaged autozero has settled, while CS still holds mostly the correction that the first autozero wrote. In adc_wake, with the thresholds of the OTA's input pair set 3 mV apart, the code converted once CS has reached the fixed point of the averaged autozero lies 3 to 7 LSB from the first code after the release (the wake-up row, not met). The offset of a converter in continuous conversion can therefore differ from the raw offset quoted here by an amount of that order. No bench of the project measures offset, gain or INL in that settled state.
+
+The OTA's offset after autozero is read after the wake-up autozero and three averaging cycles, which is not yet the settled correction either. The model takes its residual offset from the transfer deck, which converts after the first autozero after power-down, so its SNDR, ENOB, SFDR, DNL and INL hold for that residual and not for the settled residual of the averaged autozero. The residual acts at every integration and narrows code 512 by nine times its value (Behavioural model, "Conversion"), so the model's DNL near midscale holds for that state only.
 
 What is not met
 ---------------

@@ -173,3 +173,8 @@ The first transistor circuit was read as a designer would at a design review: it
      - Minor
      - A 2 pF capacitor on the pnp's emitter keeps it from following the mirror gate, which had tripped ngspice's BJT convergence test.
      - Not fixed, and listed as open in the pending list. The stall came back at tt in ``adc_wake`` on 2026-12-25, at the same time in every copy of the deck at reltol 1e-3, and moved when CE or the shunt was taken out, so it is a numerical fragility that CE does not cure (design notes). A pnp model without its internal resistances, a looser abstol, a pivot threshold of 0.1 and the KLU solver each moved the stall or passed one deck, but KLU stopped the tt deck at the same moment as Sparse, and a time step capped at 1 ns passed ss_cold and tt but stopped ff_hot at 8.92 us, so none is a cure. The runner's repeat at reltol 1e-4 went through and stays as the recorded fallback, and every repeat keeps its first log.
+   * - F10
+     - DC, OTA-offset and model figures were quoted as the converter's, but come from the first conversions after PD is released.
+     - Minor
+     - The datasheet and README say so.
+     - None; no bench measures the settled state's DC figures.

@@ -59,7 +59,7 @@ The parameter file is a JSON object that holds exactly the keys below, each a nu
    * - residual_offset_v
      - V
      - -0.1 to 0.1
-     - differential offset at the summing nodes after autozero
+     - differential offset at the summing nodes after autozero; the block decks take it from the transfer deck, which converts after the first autozero after power-down, so it is not the settled residual of the averaged autozero
    * - comparator_offset_v
      - V
      - -0.2 to 0.2

@@ -180,7 +180,9 @@ def parameters(folder, header, netlist_path, temp_c):
     span = pick(transfer, "first_step_mv", "transfer") * 1e-3 / (ratio * gain)
 
     # The residue after bit 1 holds the offset of the release and of the bit's integration,
-    # with the integrator's inversion.
+    # with the integrator's inversion. The transfer deck converts after the first autozero
+    # after power-down, so this is that autozero's residual, not the settled residual of
+    # the averaged autozero.
     residual = -pick(transfer, "bit_offset_mv", "transfer") * 1e-3 / (2 * gain)
 
     c_unit = shares["c_unit_f"]

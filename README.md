@@ -24,9 +24,9 @@ The figures below come from the clean-clone CI run of commit 1c4d9e6 (`.ci/run`,
 
 | Row | Specification | Result | Source, configuration, bench and corner |
 |---|---|---|---|
-| Linearity at typical | at most 1.5 LSB | 0.774 LSB | extracted core and filter, adc, adc_dc, tt |
-| Linearity at every corner | at most 3 LSB | 0.726 to 1.036 LSB (0.774 at tt) | extracted core and filter, adc, adc_dc, worst at ff_hot |
-| Raw gain error | reported | -0.83 to +0.06 % | extracted core and filter, adc, adc_dc, tt, ss_cold and ff_hot |
+| Linearity at typical, first conversions after PD is released | at most 1.5 LSB | 0.774 LSB | extracted core and filter, adc, adc_dc, tt |
+| Linearity at every corner, first conversions after PD is released | at most 3 LSB | 0.726 to 1.036 LSB (0.774 at tt) | extracted core and filter, adc, adc_dc, worst at ff_hot |
+| Raw gain error, first conversions after PD is released | reported | -0.83 to +0.06 % | extracted core and filter, adc, adc_dc, tt, ss_cold and ff_hot |
 | Noise, kT/C and comparator, at 105 C | at most 300 uV | 273.2 uV at tt, 258.4 at ss_cold, 291.0 at ff_hot | schematic of the OTA, CMFB, bias and comparator with the extracted filter, adc, noise (the bench holds no integrator) |
 | Comparator noise at 105 C | at most 200 uV | 47.1 to 64.5 uV, worst at ff_hot | as above, adc, noise |
 | Averaging fraction of the autozero (project row) | at most 1/16 | 0.041 to 0.043, worst at ff_hot | as above, adc, noise |
@@ -39,15 +39,17 @@ The figures below come from the clean-clone CI run of commit 1c4d9e6 (`.ci/run`,
 | Analog current in power-down | at most 5 uA | 1.82 uA | extracted core and filter, adc, adc_pd, ff_hot |
 | First code after wake-up against the settled code | at most 2 LSB | **3 to 7 LSB, not met** after three recorded attempts (5 at tt, 7 at ss_cold, 3 at ff_hot) | extracted core and filter, adc, adc_wake, worst at ss_cold |
 | Wake-up to the first valid code | at most 5 us | 4.26 us at every corner | extracted core and filter, adc, adc_wake, tt, ss_cold and ff_hot |
-| OTA offset after autozero, 3 sigma of 30 | within 0.5 mV | -0.111 to -0.046 mV (samples from -0.096 to -0.049 mV) | extracted core and filter, adc, ota_offset, tt, 30 samples |
-| Whole-ADC offset after autozero (stretch) | within 12 LSB | -6.8 to +5.4 LSB (samples from -3.5 to +2.5 LSB) | extracted core and filter, adc, adc_offset, tt, 10 samples |
+| OTA offset after the wake-up autozero and three averaging cycles, 3 sigma of 30 | within 0.5 mV | -0.111 to -0.046 mV (samples from -0.096 to -0.049 mV) | extracted core and filter, adc, ota_offset, tt, 30 samples |
+| Whole-ADC offset in the first conversion after PD is released (stretch) | within 12 LSB | -6.8 to +5.4 LSB (samples from -3.5 to +2.5 LSB) | extracted core and filter, adc, adc_offset, tt, 10 samples |
 | Bias start-up to 1 % | at most 1.5 us | 0.44 to 0.63 us, worst at ss_cold | schematic, adc, bias_start, tt, ss_cold and ff_hot |
-| Model SNDR, full-scale tone near Nyquist, ss_cold | at least 56 dB (58 dB stretch) | 57.72 to 59.26 dB over ten mismatch samples (ENOB 9.296 to 9.552, SFDR 73.55 to 83.58 dB); the 58 dB stretch target is missed in sample 6 | model, its parameters from the block decks on the extracted core of each sample, adc, model, ss_cold, 10 samples |
+| Model SNDR, full-scale tone near Nyquist, ss_cold, residual offset of the first autozero after power-down | at least 56 dB (58 dB stretch) | 57.72 to 59.26 dB over ten mismatch samples (ENOB 9.296 to 9.552, SFDR 73.55 to 83.58 dB); the 58 dB stretch target is missed in sample 6 | model, its parameters from the block decks on the extracted core of each sample, adc, model, ss_cold, 10 samples |
 | Model codes against the transistors' on the eight DC points | at most 1.5 LSB | **2 LSB at ff_hot, not met** after three recorded attempts; 1 LSB at tt and ss_cold | model against adc_dc on the extracted core, adc, adc_dc, tt, ss_cold and ff_hot |
 | Failures of the sequencer's testbench, and unknown outputs in its reset test | 0 and 0 | 0 of 109 codes and every timing check, and 0 in 630 checks | RTL in Icarus, `make logic`, 2026-12-25 |
 | Routing violations, and setup and hold slack at 5 % derate | 0, and at least 0 ns | 0 violations, setup 19.820 ns (slow) and 20.350 ns (fast), hold 0.373 ns (slow) and 0.097 ns (fast) | routed sequencer, `make flow`, 2026-12-25 |
 
 The noise figures are estimates from .noise, because ngspice has no periodic noise analysis. The design notes record the three attempts that took the noise estimate from 615 to 293 uV at ff_hot, and what they cost. The whole-ADC offset is set by the untrimmed comparator.
+
+The linearity, raw gain and whole-ADC offset rows hold for the first conversions after PD is released: adc_dc converts its eight inputs in the first eight conversions after the release, and adc_offset converts zero in the first, before the averaged autozero has settled. With the thresholds of the OTA's input pair set 3 mV apart, adc_wake finds the settled code 3 to 7 LSB from the first code after the release (the wake-up row), so the offset in continuous conversion can differ from these figures by an amount of that order. No bench of the project measures offset, gain or INL in that settled state. The model's residual offset is the one that the first autozero after power-down leaves, so its figures hold for that state too.
 
 ## Pins
 
