@@ -408,4 +408,4 @@ The whole-ADC benches simulate the extracted core, which roughly doubles their t
      - 11 to 14 CPU seconds at the crossings
      - the switch stress, run by ``make sw_boot`` and the tests
 
-The stalled adc_dc and adc_wake runs set the wall time of the sign-off, which took 111 minutes for its simulations in that loaded local run, against the 30 minutes aimed at. The last clean-clone CI run that landed took 3652 s. The clean-clone CI run of commit 4d04031 on 2026-12-25 took 2 hours 9 minutes of wall time on 8 cores (17:27 to 19:36), most of it in the adc configuration's stalled-and-repeated whole-ADC runs, the ota_offset sample that ran into its 30-minute limit, the model bench's ten samples and the share-switch fault's ten model samples (its faults took 2800 s); it ended with the integrator in SIGNOFF PASS and the adc configuration in SIGNOFF FAIL on that unmeasured offset row alone, every planted fault caught. The clean-clone CI run of commit 1c4d9e6, which solves the offset deck with KLU, took 2 hours 3 minutes (2026-12-25 22:51 to 2026-12-26 00:55 UTC) on the same machine. In it, the offset bench finished all 30 samples, and the first attempts of adc_dc at ss_cold and of adc_offset's sample 1 stalled and were repeated. The faults took 3147 s. The integrator ended in SIGNOFF PASS and the adc configuration in SIGNOFF OPEN, with wakeup_error and model_agreement as its only misses, both on the pending list, and every planted fault caught.
+The stalled adc_dc and adc_wake runs set the wall time of the sign-off, which took 111 minutes for its simulations in that loaded local run, against the 30 minutes aimed at. The last clean-clone CI run that landed took 3652 s. The clean-clone CI run of commit 4d04031 on 2026-12-25 took 2 hours 9 minutes of wall time on 8 cores (17:27 to 19:36), most of it in the adc configuration's stalled-and-repeated whole-ADC runs, the ota_offset sample that ran into its 30-minute limit, the model bench's ten samples and the share-switch fault's ten model samples (its faults took 2800 s); it ended with the integrator in SIGNOFF PASS and the adc configuration in SIGNOFF FAIL on that unmeasured offset row alone, every planted fault caught. The clean-clone CI run of commit 1c4d9e6, which solves the offset deck with KLU, took 2 hours 3 minutes (2026-12-25 22:51 to 2026-12-26 00:55 UTC) on the same machine. In it, the offset bench finished all 30 samples, and the first attempts of adc_dc at ss_cold and of adc_offset's sample 1 stalled and were repeated. The faults took 3147 s. The integrator ended in SIGNOFF PASS and the adc configuration in SIGNOFF OPEN, with wakeup_error and model_agreement as its only misses, both on the pending list, and every planted fault caught. The clean-clone CI run of commit 715b8b5, which changed only documents and one code comment, took 2 hours 23 minutes (2026-12-26 13:18 to 15:41 UTC): the same two first attempts stalled and were repeated, the adc configuration's rows took 5067 s and its faults 3452 s, and both sign-off tables printed the same worst, least and greatest figures as the run of 1c4d9e6, with the same two misses.

@@ -20,7 +20,7 @@ boxwood-sar is a 10-bit, 500 kS/s successive-approximation ADC for an industrial
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 1c4d9e6 (`.ci/run`, 2026-12-25 22:51 to 2026-12-26 00:55 UTC). That run makes `signoff run signoff/adc.toml`, in which every whole-ADC bench simulates the extracted core and the extracted comparator filter and which ended in SIGNOFF OPEN, and `signoff run signoff/integrator.toml`, which ended in SIGNOFF PASS. Later commits change only documents. A row that names another run comes from that run. Each CI run prints every figure again, and `build/signoff/*/spec/table.md` keeps them. Rows that are not met and parts that are not built yet are listed in `signoff/pending`. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, ss devices, wcs passives) and ff_hot (1.32 V, 105 C, ff devices, bcs passives).
+The figures below come from the clean-clone CI run of commit 1c4d9e6 (`.ci/run`, 2026-12-25 22:51 to 2026-12-26 00:55 UTC). That run makes `signoff run signoff/adc.toml`, in which every whole-ADC bench simulates the extracted core and the extracted comparator filter and which ended in SIGNOFF OPEN, and `signoff run signoff/integrator.toml`, which ended in SIGNOFF PASS. Later commits change only documents and one code comment, and the clean-clone CI run of commit 715b8b5 (2026-12-26 13:18 to 15:41 UTC) printed the same worst, least and greatest figures in both sign-off tables. A row that names another run comes from that run. Each CI run prints every figure again, and `build/signoff/*/spec/table.md` keeps them. Rows that are not met and parts that are not built yet are listed in `signoff/pending`. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, ss devices, wcs passives) and ff_hot (1.32 V, 105 C, ff devices, bcs passives).
 
 | Row | Specification | Result | Source, configuration, bench and corner |
 |---|---|---|---|
