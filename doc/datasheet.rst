@@ -379,7 +379,7 @@ The whole-ADC offset is set by the untrimmed comparator, and its ten samples ran
 
 The INL, raw gain, raw offset and whole-ADC offset rows hold for the first conversions after PD is released. adc_dc converts its eight inputs in the first eight conversions after the release, and adc_offset converts zero in the first, so every code is converted before the averaged autozero has settled, while CS still holds mostly the correction that the first autozero wrote. In adc_wake, with the thresholds of the OTA's input pair set 3 mV apart, the code converted once CS has reached the fixed point of the averaged autozero lies 3 to 7 LSB from the first code after the release (the wake-up row, not met). The offset of a converter in continuous conversion can therefore differ from the raw offset quoted here by an amount of that order. No bench of the project measures offset, gain or INL in that settled state.
 
-The OTA's offset after autozero is read after the wake-up autozero and three averaging cycles, which is not yet the settled correction either. The model takes its residual offset from the transfer deck, which converts after the first autozero after power-down, so its SNDR, ENOB, SFDR, DNL and INL hold for that residual and not for the settled residual of the averaged autozero. The residual acts at every integration and narrows code 512 by nine times its value (Behavioural model, "Conversion"), so the model's DNL near midscale holds for that state only.
+The OTA's offset row, too, is read before the averaged autozero has settled. The model takes its residual offset from the transfer deck, which converts after the first autozero after power-down, so its SNDR, ENOB, SFDR, DNL and INL hold for that residual and not for the settled residual of the averaged autozero. The residual acts at every integration and narrows code 512 by nine times its value (Behavioural model, "Conversion"), so the model's DNL near midscale holds for that state only.
 
 What is not met
 ---------------

@@ -49,7 +49,7 @@ The figures below come from the clean-clone CI run of commit 1c4d9e6 (`.ci/run`,
 
 The noise figures are estimates from .noise, because ngspice has no periodic noise analysis. The design notes record the three attempts that took the noise estimate from 615 to 293 uV at ff_hot, and what they cost. The whole-ADC offset is set by the untrimmed comparator.
 
-The linearity, raw gain and whole-ADC offset rows hold for the first conversions after PD is released: adc_dc converts its eight inputs in the first eight conversions after the release, and adc_offset converts zero in the first, before the averaged autozero has settled. With the thresholds of the OTA's input pair set 3 mV apart, adc_wake finds the settled code 3 to 7 LSB from the first code after the release (the wake-up row), so the offset in continuous conversion can differ from these figures by an amount of that order. No bench of the project measures offset, gain or INL in that settled state. The model's residual offset is the one that the first autozero after power-down leaves, so its figures hold for that state too.
+The linearity, raw gain and whole-ADC offset rows hold for the first conversions after PD is released: adc_dc converts its eight inputs in the first eight conversions after the release, and adc_offset converts zero in the first, before the averaged autozero has settled. With the thresholds of the OTA's input pair set 3 mV apart, adc_wake finds the settled code 3 to 7 LSB from the first code after the release (the wake-up row), so the offset in continuous conversion can differ from these figures by an amount of that order. No bench of the project measures offset, gain or INL in that settled state.
 
 ## Pins
 
