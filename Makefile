@@ -58,13 +58,18 @@ build/benches/ota_loop_core.sp: benches/ota_loop.sp tools/core_deck.py
 test: all
 	$(VENV)/bin/python -m pytest -q tests
 
-# sign-off of both configurations side by side, then the open items
+# sign-off of both configurations, then the open items
+# The adc configuration's planted faults rerun the model bench on two of the machine's cores
+# and leave the rest idle, so the integrator's sign-off starts once the adc run has begun its
+# faults (its folder build/signoff/adc/faults appears) or has ended.
 signoff: all
 	@mkdir -p build/logs
-	@echo "signoff: running signoff/adc.toml and signoff/integrator.toml, logs in build/logs"
-	signoff run signoff/integrator.toml > build/logs/integrator.txt 2>&1 & core=$$!; \
-	signoff run signoff/adc.toml > build/logs/adc.txt 2>&1; adc=$$?; \
-	wait $$core; integrator=$$?; \
+	@rm -rf build/signoff/adc/faults
+	@echo "signoff: running signoff/adc.toml, and signoff/integrator.toml beside its faults, logs in build/logs"
+	signoff run signoff/adc.toml > build/logs/adc.txt 2>&1 & adc=$$!; \
+	while kill -0 $$adc 2> /dev/null && [ ! -d build/signoff/adc/faults ]; do sleep 10; done; \
+	signoff run signoff/integrator.toml > build/logs/integrator.txt 2>&1; integrator=$$?; \
+	wait $$adc; adc=$$?; \
 	cat build/logs/integrator.txt build/logs/adc.txt; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
 	test $$adc -eq 0 && test $$integrator -eq 0

@@ -2,6 +2,13 @@ transfer input gain and first DAC step of the integrator core
 
 .option itl1=1000
 
+* solve with KLU
+* This deck runs in the model bench for every mismatch sample and in adc_dc for
+* every corner. On the extracted core, copies at tt, ss_cold, ff_hot and in one
+* ss_cold mismatch sample gave the same gain, step and share ratios as Sparse 1.3
+* to five digits, and the tt copy took 194 CPU seconds against 434 (2026-12-26).
+.option klu
+
 * set the clock and the phase generator's delays
 * Edges come e after a clock edge, as from the sequencer and the gates, and a
 * switch that closes late closes d after that, as the phase generator's delay

@@ -1,4 +1,4 @@
-# Tests of the pauses and marks of the whole-ADC runner
+# Tests of the pauses, marks and repeats of the whole-ADC runner
 
 import pytest
 
@@ -33,3 +33,43 @@ def test_a_garbled_or_short_mark_line_fails():
         read("adcbench_mark 2.5e-06 1.2\n")
     with pytest.raises(adcbench.SimulationError):
         read("adcbench_mark 2.5e-06 1.2 nine\n")
+
+
+def _fake_simulations(monkeypatch, tmp_path, stops):
+    """Let run() see a stop in the first `stops` attempts, and record the options of each."""
+    seen = []
+
+    def simulate(folder, name, sources, stop_ns, vectors, tcq, options, alters, pause, reader):
+        seen.append(options)
+        (folder / f"{name}.log").write_text(f"attempt {len(seen)}\n")
+        if len(seen) <= stops:
+            return "doAnalyses: TRAN:  Timestep too small; time = 1.2e-05\n"
+        return "ngspice-45 done\n"
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(adcbench, "_simulate", simulate)
+    monkeypatch.setattr(adcbench.adcmeas, "read_columns", lambda path, probes: {"time": [0.0]})
+    return seen
+
+
+def test_a_stopped_run_is_repeated_with_each_retry_in_turn(monkeypatch, tmp_path):
+    seen = _fake_simulations(monkeypatch, tmp_path, stops=2)
+    adcbench.run("deck", "", 1000.0, ["dout9"])
+    assert seen == [adcbench.DECK_OPTIONS, *adcbench.RETRY_OPTIONS]
+    assert (tmp_path / "deck.stalled1.log").read_text() == "attempt 1\n"
+    assert (tmp_path / "deck.stalled2.log").read_text() == "attempt 2\n"
+    assert (tmp_path / "deck.log").read_text() == "attempt 3\n"
+
+
+def test_a_run_that_goes_through_is_not_repeated(monkeypatch, tmp_path):
+    seen = _fake_simulations(monkeypatch, tmp_path, stops=0)
+    adcbench.run("deck", "", 1000.0, ["dout9"])
+    assert seen == [adcbench.DECK_OPTIONS]
+    assert not list(tmp_path.glob("*.stalled*"))
+
+
+def test_a_stop_in_every_attempt_fails(monkeypatch, tmp_path):
+    seen = _fake_simulations(monkeypatch, tmp_path, stops=3)
+    with pytest.raises(adcbench.SimulationError):
+        adcbench.run("deck", "", 1000.0, ["dout9"])
+    assert len(seen) == 3

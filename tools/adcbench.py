@@ -28,12 +28,19 @@ INNER = {
 # were faster still but stalled on the VCMI reference's pnp at ff_hot.
 # The 1 Tohm shunt gives the parked, unbiased power-down state an operating point at ss_cold;
 # its 1 pA moves a 5 pF plate by 0.4 uV over a conversion.
-DECK_OPTIONS = ".option method=gear reltol=1e-3 rshunt=1e12"
+# KLU factors the matrix in less time than Sparse 1.3: the first 6.4 us of adc_dc at tt on
+# the extracted core took 314 CPU seconds against 380 (2026-12-26).
+DECK_OPTIONS = ".option method=gear reltol=1e-3 rshunt=1e12 klu"
 
-# Two of about fourteen whole-ADC runs stopped once with "timestep too small" on the VCMI
-# reference's pnp, and the same deck ran through when repeated. Such a run is repeated once
-# with the tighter tolerance and more iterations per time point, and a second stop fails.
-RETRY_OPTIONS = ".option method=gear reltol=1e-4 rshunt=1e12 itl4=50"
+# Now and then a whole-ADC run stops with "timestep too small" on the VCMI reference's pnp,
+# at a moment that any change of solver or tolerance moves (design notes). Such a run is
+# repeated with gmin at 1e-11, whose 10 pA a volt moves a 5 pF plate by 4 uV over a
+# conversion, then once more with Sparse 1.3 at the tighter tolerance with more iterations
+# per time point, and a third stop fails.
+RETRY_OPTIONS = (
+    ".option method=gear reltol=1e-3 rshunt=1e12 klu gmin=1e-11",
+    ".option method=gear reltol=1e-4 rshunt=1e12 itl4=50",
+)
 
 
 class SimulationError(RuntimeError):
@@ -91,11 +98,14 @@ def run(name, sources, stop_ns, probes, alters=(), marks_ns=(), watch=(), on_mar
     pause = _pause_lines(marks_ns, watch)
     reader = _mark_reader(watch, on_mark) if marks_ns else None
     text = _simulate(folder, name, sources, stop_ns, vectors, tcq, options, alters, pause, reader)
-    if "Timestep too small" in text:
-        print(f"{name}: timestep too small, repeating the run with {RETRY_OPTIONS}; the first log "
-              f"is kept as {name}.stalled.log", file=sys.stderr)
-        (folder / f"{name}.log").replace(folder / f"{name}.stalled.log")
-        text = _simulate(folder, name, sources, stop_ns, vectors, tcq, RETRY_OPTIONS, alters, pause, reader)
+    for attempt, retry in enumerate(RETRY_OPTIONS, start=1):
+        if "Timestep too small" not in text:
+            break
+        kept = f"{name}.stalled{attempt}.log"
+        print(f"{name}: timestep too small, repeating the run with {retry}; the stopped log "
+              f"is kept as {kept}", file=sys.stderr)
+        (folder / f"{name}.log").replace(folder / kept)
+        text = _simulate(folder, name, sources, stop_ns, vectors, tcq, retry, alters, pause, reader)
     if "Unable to open input file" in text or "co-simulator input counts" in text:
         raise SimulationError(f"the sequencer did not load in d_cosim, see {folder}/{name}.log")
     if "No matching instance" in text or "no such device or model" in text:
