@@ -117,7 +117,7 @@ Characteristics
 
 The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, ss devices, wcs passives) and ff_hot (1.32 V, 105 C, ff devices, bcs passives). Minimum and Maximum span the corners that the row is run at, and Typical is the tt figure. A single figure goes in the column that the specification limits. A dash means that no figure is quoted for that column.
 
-The Source column says what was simulated. Extracted core means the whole ADC with the integrator core and the comparator filter from their extracted layouts, and the bias cell and the comparator as schematics. Schematic means the OTA, CMFB, bias cell and comparator as schematics with the extracted filter. The sign-off run is the clean-clone CI run of commit 1c4d9e6 (``.ci/run``, 2026-12-25 22:51 to 2026-12-26 00:55 UTC), which makes ``signoff run signoff/adc.toml`` (SIGNOFF OPEN) and ``signoff run signoff/integrator.toml`` (SIGNOFF PASS). Later commits change only documents and one code comment, and the clean-clone CI run of commit 715b8b5 (2026-12-26 13:18 to 15:41 UTC) printed the same worst, least and greatest figures in both sign-off tables. The noise rows are run at 105 C with the process and supply of each corner, and their figures are estimates from .noise, because ngspice has no periodic noise analysis.
+The Source column says what was simulated. Extracted core means the whole ADC with the integrator core and the comparator filter from their extracted layouts, and the bias cell and the comparator as schematics. Schematic means the OTA, CMFB, bias cell and comparator as schematics with the extracted filter. The sign-off run is the clean-clone CI run of commit 9c72c0f (``.ci/run``, 2026-12-26 21:52 to 23:28 UTC), which makes ``signoff run signoff/adc.toml`` (SIGNOFF OPEN) and ``signoff run signoff/integrator.toml`` (SIGNOFF PASS). Later commits change only documents. The noise rows are run at 105 C with the process and supply of each corner, and their figures are estimates from .noise, because ngspice has no periodic noise analysis.
 
 .. list-table::
    :header-rows: 1
@@ -159,14 +159,14 @@ The Source column says what was simulated. Extracted core means the whole ADC wi
      - sign-off run, adc_dc, tt
    * - INL, eight DC inputs in the first conversions after PD is released, straight-line fit, every corner
      - at most 3 LSB
-     - 0.726 LSB (ss_cold)
+     - 0.583 LSB (ss_cold)
      - 0.774 LSB
      - 1.036 LSB (ff_hot)
      - extracted core
      - sign-off run, adc_dc
    * - Gain error, raw, first conversions after PD is released
      - reported
-     - -0.83 % (ss_cold)
+     - -0.86 % (ss_cold)
      - -0.22 %
      - +0.06 % (ff_hot)
      - extracted core
@@ -175,7 +175,7 @@ The Source column says what was simulated. Extracted core means the whole ADC wi
      - reported
      - -1.5 LSB (tt, ff_hot)
      - -1.5 LSB
-     - -1.1 LSB (ss_cold)
+     - -1.25 LSB (ss_cold)
      - extracted core
      - sign-off run, adc_dc
    * - Whole-ADC offset in the first conversion after PD is released, comparator untrimmed, 3 sigma of 10 mismatch samples (stretch)
@@ -294,26 +294,26 @@ The Source column says what was simulated. Extracted core means the whole ADC wi
      - at least 56 dB (58 dB stretch)
      - 57.72 dB (sample 6; misses the 58 dB stretch target)
      - -
-     - 59.26 dB
+     - 59.27 dB
      - model
      - sign-off run, model, ss_cold
    * - Model ENOB, same input and residual
      - reported
      - 9.296
      - -
-     - 9.552
+     - 9.553
      - model
      - sign-off run, model, ss_cold
    * - Model SFDR, same input and residual
      - reported
      - 73.55 dB
      - -
-     - 83.58 dB
+     - 83.72 dB
      - model
      - sign-off run, model, ss_cold
    * - Model DNL, code density of a ramp, same residual
      - reported
-     - 0.469 LSB
+     - 0.453 LSB
      - -
      - 1.595 LSB (sample 6)
      - model

@@ -26,7 +26,7 @@ The first ``adc_dc`` run at tt took 1265 CPU seconds for the wake-up wait and ei
 Gear steps at 1e-3 still stalled now and then
 ---------------------------------------------
 
-Gear steps at reltol 1e-3 stopped with "timestep too small" on the VCMI reference's pnp in two of about fourteen whole-ADC runs, and the same decks ran through when repeated; one of them was ``adc_dc`` at tt with the sequencer's outputs delayed by 2 ns (``make logic_delay``). The whole-ADC runner now repeats a stopped run once at reltol 1e-4 with ``itl4=50``, and a second stop fails the bench. The 2 ns run then ran through on its repeat, in 27 minutes of wall time for both attempts, and gave the same ten codes as the run at the usual 0.3 ns.
+Gear steps at reltol 1e-3 stopped with "timestep too small" on the VCMI reference's pnp in two of about fourteen whole-ADC runs, and the same decks ran through when repeated; one of them was ``adc_dc`` at tt with the sequencer's outputs delayed by 2 ns (``make logic_delay``). The whole-ADC runner then repeated a stopped run once at reltol 1e-4 with ``itl4=50``, and a second stop failed the bench (the order of repeats changed on 2026-12-26, see "VCMI reference's pnp stalled the whole-ADC runs"). The 2 ns run then ran through on its repeat, in 27 minutes of wall time for both attempts, and gave the same ten codes as the run at the usual 0.3 ns.
 
 Sequencer not loaded from a folder with capitals
 -------------------------------------------------
@@ -166,7 +166,9 @@ A fourth trial capped the time step at 1 ns (``.tran 5n 22545n 0 1n``), since th
 
 A fifth trial, run on 2026-12-25 on copies of the first-attempt decks (reltol 1e-3) of the clean-clone CI run of commit 4d04031, reproduced both stalls exactly: ``adc_dc`` at ss_cold stopped at 12.2675 us, and ``adc_offset`` sample 1 at tt at 2.33873 us. A copy of the kit's pnpMPA model with ``irb = 0`` was then tried. This drops the base-resistance modulation, which begins at 1 fA, and takes the base resistance from about RBM to about RB. With it, adc_offset ran through, and adc_dc passed 12.27 us but stopped at 17.5998 us on the same pnp. So this change only moves the stall as well. The project does not alter the kit's model, and nothing of the trial is kept.
 
-Every stop so far lies 6 to 17 ns after a falling clock edge, while the comparator regenerates and the bit's share or reset draws its current from AVDD. ngspice's BJT convergence test compares the collector and base currents that the last Vbe predicts with the evaluated ones within reltol, so Vbe must settle within about reltol times VT between Newton iterations (20 to 26 uV at reltol 1e-3), where a node voltage may move 0.8 mV. The XSPICE bridges register no convergence items and the OSDI devices name themselves when they limit, so the pnp named in the message is the device that failed last. Why it keeps failing at steps of 1e-20 s, where its capacitances pin every node, is not found. The finding stays open in the pending list, and the repeat at reltol 1e-4 stays the fallback. Each run that stops keeps its first log as ``NAME.stalled.log``, and the bench says on its log that it repeated the run.
+A sixth trial, run on 2026-12-26, solved copies of all 26 first-attempt decks of the clean-clone CI run of commit 715b8b5 (``adc_dc`` at three corners, the first runs of ``adc_wake`` and its nine preset runs, the ten samples of ``adc_offset`` and ``adc_pd``) with KLU at reltol 1e-3. 25 ran through. The 24 of them that convert gave the same codes as the CI run, among them ``adc_offset`` sample 1, which Sparse had stopped, and ``adc_pd`` with KLU gave the CI run's 1.8235 uA (``signoff sim signoff/adc.toml adc_pd --corner ff_hot``). ``adc_dc`` at ss_cold stopped at 17.5998 us, 16.5 ns after a falling clock edge, the moment at which the ``irb = 0`` trial had stopped, where Sparse had stopped at 12.2675 us. Copies of that deck then tried five repeats. KLU with ``itl4=50`` stopped at 17.5998 us again, and Sparse with ``itl4=50`` at 12.2675 us again, so more iterations do not help. KLU at reltol 5e-4 stopped at 2.69307 us. KLU at reltol 1e-4 with ``itl4=50`` ran through in 2775 CPU seconds, and KLU at reltol 1e-3 with ``gmin`` raised from 1e-12 to 1e-11 ran through in 1290, giving the codes 32, 169, 305, 442, 578, 715, 852 and 989 (the repeat at reltol 1e-4 of the CI run had 716 for the sixth). Raising gmin adds 10 pA a volt across each junction, which moves a 5 pF plate by 4 uV over a conversion. The whole-ADC runs now solve with KLU first, repeat a stopped run with gmin at 1e-11, then with Sparse at reltol 1e-4 and ``itl4=50``, and fail at a third stop. Each stopped log is kept as ``NAME.stalled1.log`` or ``NAME.stalled2.log``. This picks the cheaper order of attempts; it does not cure the stall.
+
+Every stop so far lies 6 to 17 ns after a falling clock edge, while the comparator regenerates and the bit's share or reset draws its current from AVDD. ngspice's BJT convergence test compares the collector and base currents that the last Vbe predicts with the evaluated ones within reltol, so Vbe must settle within about reltol times VT between Newton iterations (20 to 26 uV at reltol 1e-3), where a node voltage may move 0.8 mV. The XSPICE bridges register no convergence items and the OSDI devices name themselves when they limit, so the pnp named in the message is the device that failed last. Why it keeps failing at steps of 1e-20 s, where its capacitances pin every node, is not found. The finding stays open in the pending list, with the repeats above as the fallbacks, and the bench says on its log that it repeated the run.
 
 Share switch took charge from the shared nodes
 ----------------------------------------------
@@ -281,7 +283,7 @@ Crossings
 bias_start settles within 0.36 to 0.57 us at every crossing, and the noise row and the power-down current hold at every crossing where they were run. The CMFB's phase margin fell just under 55 deg at ff with 1.32 V at -40 C (54.25 deg, in the configuration that starts the first integration) and at ss -40 C with bcs passives (54.11 deg, in the hold configuration), where the fast CMFB loop meets the least load. Three attempts were run at those two crossings on 2026-12-25 (``make build/crossings/ota_loop_ff_cold.txt build/crossings/ota_loop_ss_cold_fast_passives.txt`` in scratch copies of commit 33dd64e, extracted core). (1) The CMFB's bias current 50 % higher (MOC2 of the bias cell 12 um wide instead of 8): 54.13 and 54.06 deg. (2) The current 31 % lower (5.5 um): 54.38 and 54.17 deg. So the amplifier's current hardly moves the margin, which its diode load keeps at a fixed gain. (3) The bypass capacitors across the sense resistors from 11.5 to 14 um a side (0.2 to 0.29 pF), which moves the sense zero down towards the crossover: 55.47 and 55.48 deg, with the differential margin at 76.96 and 76.95 deg and the drawn core clean in DRC and LVS. The third is adopted in the CMFB schematic and the core's layout script; the table above keeps the figures of the earlier run. The loop bench found no figure within its 30 minutes at ff 105 C with 1.08 V and with DVDD alone at 1.32 V, where Newton's method from the settled levels failed and each ac analysis fell back to a 20 us transient. Once the bench solved with KLU, both crossings gave 76.93 dB, 78.14 deg and 57.61 deg (section "OTA offset sample that did not finish"); the other crossings' loop figures in the table come from the earlier runs with Sparse 1.3. The switch stress is above the kit's ratings at most crossings, as it is at the corners. These misses stand in the pending list.
 
 OTA common mode latched low in three mismatch samples
-----------------------------------------------------
+-----------------------------------------------------
 
 The CI run of 2026-12-24 missed ota_offset_az with 2.76 mV at 3 sigma. Twenty-seven of the 30 samples settled within 0.02 mV, and samples 16, 23 and 25 read about the raw offset after every autozero. The first reading blamed the bias generator, and a larger auxiliary pair (tail four times) was tried and taken back. A rerun of sample 25 with the bias and OTA nodes saved showed that the bias generator was steady (GN 0.273 V, GP 0.688 V throughout) and that the OTA's outputs sat at AVSS from the first microsecond, before any autozero. The PMOS loads on TOPP and TOPM must supply the folding branch (the sink's 125 uA less half the 225 uA tail, about 12.5 uA) plus the auxiliary pair's 2.6 uA. The fixed part of the load gave 11.25 uA of those 15 uA, and the CMFB's part can only add current. In the three samples the sink and tail mismatch took the need below the fixed part, the CMFB's loads turned off, and the output common mode latched low. The autozero then drove the auxiliary gates to AVSS as well.
 
@@ -357,10 +359,17 @@ The sequencer's testbench (``tests/logic/sar_logic_tb.sv``) runs ``rtl/sar_logic
 
 ``make flow`` takes the sequencer through the kit's stock OpenROAD flow at 12 MHz with a 5 % derate in about 80 s on two cores. On 2026-12-25 it routed with no violation, with setup slack of 19.820 ns at the slow corner (``sg13g2_stdcell_slow_1p08V_125C``) and 20.350 ns at the fast one (``sg13g2_stdcell_fast_1p32V_m40C``), and hold slack of 0.373 and 0.097 ns. The outputs must settle a quarter period after their launching edge, which sets the setup slack. PD is false-pathed because every register it clears loads its own reset value while the synchroniser still holds the sequencer in park. Both corners share the flow's one nominal RC extraction, and the flow's KLayout DRC was not run. The routed outputs that drive the phase generator switch 0.302 ns (fast) to 0.893 ns (slow) after the clock.
 
+Sign-off CI over its two hours
+------------------------------
+
+The clean-clone CI runs of commits 4d04031, 1c4d9e6 and 715b8b5 took 2 h 9 min, 2 h 3 min and 2 h 23 min on 8 cores, over the two hours within which the project's CI must finish, so none of them could land. In the run of 715b8b5 the adc configuration's rows took 5067 s and its faults 3452 s, and the times of its run folders showed four causes. (1) ``adc_dc`` at ss_cold set the length of the rows: its first attempt stopped on the VCMI reference's pnp at 12.2675 us after 1283 s, and its repeat at reltol 1e-4 took 3286 s before the model's block decks. (2) The transfer deck took 398 of the 614 s of a model sample at ss_cold, and the share-switch fault reruns the ten samples of the model bench on the two cores that the sign-off gives each of its three faults (3448 s), while the other six cores stood idle. (3) The integrator's sign-off ran beside the adc configuration's rows, so 11 to 16 simulations shared the 8 cores for its first 1353 s. (4) Every whole-ADC run factored its matrix with Sparse 1.3.
+
+Fix (commit 9c72c0f): the transfer deck solves with KLU, which took 194 CPU seconds against 434 for a copy at tt and gave the same gain, step and share ratios to five digits at every corner and in a mismatch sample. The whole-ADC runs solve with KLU first (314 against 380 CPU seconds for the first 6.4 us of ``adc_dc`` at tt) and repeat a stopped run with gmin raised, then at reltol 1e-4 (section "VCMI reference's pnp stalled the whole-ADC runs"). ``make signoff`` starts the integrator's sign-off once the adc run has begun its faults, or has ended, so that it uses the cores that the faults leave idle. No bench, limit or circuit changed otherwise. The clean-clone CI run of commit 9c72c0f then took 1 hour 36 minutes (5732 s, 2026-12-26 21:52 to 23:28 UTC) and ended with ci_rc=0: the adc configuration's rows took 3516 s and its faults 2150 s, and the integrator's rows took 774 s beside those faults. Its first attempts stopped in ``adc_dc`` at ss_cold and in the first preset run of ``adc_wake`` at ss_cold, and both repeats with gmin raised went through.
+
 Run times
 ---------
 
-The whole-ADC benches simulate the extracted core, which roughly doubles their time, and a run that stalls on the VCMI reference's pnp is repeated at reltol 1e-4, which doubles it again. The wall times below come from the local run of ``signoff run signoff/adc.toml -j 4`` on 2026-12-25 (design of commit 2f8c065), read from the times of each run's files, while ``signoff/integrator.toml`` and other simulations ran beside it on the 8 cores. Every ngspice run is single-threaded, so each figure is an upper bound of the run's CPU time. The crossing runs' CPU times, measured with GNU time, are in ``build/crossings/summary.txt``.
+The whole-ADC benches simulate the extracted core, which roughly doubles their time, and a run that stops on the VCMI reference's pnp is repeated. The wall times below come from the clean-clone CI run of commit 9c72c0f (2026-12-26, 8 cores), read from the times of each run's files. Eight simulations shared the cores while the adc configuration's rows ran, and the integrator's rows ran beside the adc configuration's faults. Every ngspice run is single-threaded, so each figure is an upper bound of the run's CPU time. The crossing runs' CPU times, measured with GNU time, are in ``build/crossings/summary.txt``.
 
 .. list-table::
    :header-rows: 1
@@ -369,43 +378,46 @@ The whole-ADC benches simulate the extracted core, which roughly doubles their t
      - Seconds
      - What one run simulates
    * - adc_dc
-     - 3560 at tt and 2818 at ss_cold (each stalled and repeated), 3438 at ff_hot, before it ran the model's block decks, which add about 1000 a corner
+     - 1946 at tt, 2918 at ss_cold (the first attempt stopped after 1011 s and the repeat with gmin raised went through), 2020 at ff_hot, each with the model's block decks, which took 474 to 532
      - wake-up wait and ten conversions (22.6 us)
    * - adc_wake
-     - 2750 at tt (stalled and repeated), 1319 at ss_cold, 1625 at ff_hot
+     - 1541 at tt, 1591 at ss_cold (one preset run stopped and was repeated), 1624 at ff_hot, of which the first run took 833 to 914
      - wake-up wait and six conversions, then up to three runs of one conversion from the fixed point of CS
    * - adc_offset
-     - 188 to 246 a sample, ten samples at tt
+     - 195 to 223 a sample, ten samples at tt
      - wake-up wait and one conversion, one mismatch sample
    * - adc_pd
-     - 52 (ff_hot, its only corner)
+     - 62 (ff_hot, its only corner)
      - 3 us in power-down
    * - ota_loop, whole ADC
-     - 164 at ff_hot, 549 at ss_cold, 453 at tt
+     - 648 at ff_hot, 849 at ss_cold, 824 at tt
      - AC loop gains in four configurations, each first settled by a transient
    * - ota_loop, drawn core
-     - 250 at ff_hot, 619 at ss_cold, 649 at tt
+     - 287 at ff_hot, 770 at ss_cold, 664 at tt
      - the same at two bias levels
+   * - halving
+     - 46 to 58
+     - the first share of a conversion on the drawn core
    * - ota_offset
-     - 180 to 341 a sample, 30 samples at tt
+     - 161 to 186 a sample, 30 samples at tt
      - the autozero loop over 6.4 us, one mismatch sample
    * - noise
-     - 69 to 83
+     - 81 to 101
      - the .noise runs of every event at 105 C
    * - bias_start
-     - 5
+     - 4 to 6
      - release, supply ramp and PD pulse
    * - model
-     - about 1000 at ss_cold a sample (transfer deck 510, loop deck 300, comparator deck 70, noise decks 120), run by hand on 2026-12-25; the transfer deck alone took 420 at tt and 430 at ff_hot
+     - 404 to 489 a sample at ss_cold, of which the transfer deck took about 235
      - the block decks of one mismatch sample, then the model's tone and ramp in under a second
    * - logic
      - under 1
      - the sequencer's testbench and reset test in Icarus
    * - flow
-     - about 80 wall seconds on two cores
+     - 78
      - the stock OpenROAD flow of the sequencer and its timing at each corner
    * - sw_boot
      - 11 to 14 CPU seconds at the crossings
      - the switch stress, run by ``make sw_boot`` and the tests
 
-The stalled adc_dc and adc_wake runs set the wall time of the sign-off, which took 111 minutes for its simulations in that loaded local run, against the 30 minutes aimed at. The last clean-clone CI run that landed took 3652 s. The clean-clone CI run of commit 4d04031 on 2026-12-25 took 2 hours 9 minutes of wall time on 8 cores (17:27 to 19:36), most of it in the adc configuration's stalled-and-repeated whole-ADC runs, the ota_offset sample that ran into its 30-minute limit, the model bench's ten samples and the share-switch fault's ten model samples (its faults took 2800 s); it ended with the integrator in SIGNOFF PASS and the adc configuration in SIGNOFF FAIL on that unmeasured offset row alone, every planted fault caught. The clean-clone CI run of commit 1c4d9e6, which solves the offset deck with KLU, took 2 hours 3 minutes (2026-12-25 22:51 to 2026-12-26 00:55 UTC) on the same machine. In it, the offset bench finished all 30 samples, and the first attempts of adc_dc at ss_cold and of adc_offset's sample 1 stalled and were repeated. The faults took 3147 s. The integrator ended in SIGNOFF PASS and the adc configuration in SIGNOFF OPEN, with wakeup_error and model_agreement as its only misses, both on the pending list, and every planted fault caught. The clean-clone CI run of commit 715b8b5, which changed only documents and one code comment, took 2 hours 23 minutes (2026-12-26 13:18 to 15:41 UTC): the same two first attempts stalled and were repeated, the adc configuration's rows took 5067 s and its faults 3452 s, and both sign-off tables printed the same worst, least and greatest figures as the run of 1c4d9e6, with the same two misses.
+The clean-clone CI run of commit 9c72c0f took 5732 s in all, of which the adc configuration's rows took 3516 s and its faults 2150 s; ``adc_dc`` at ss_cold, with its stopped first attempt, was the longest run of the rows, and the share-switch fault's ten model samples, two at a time, made up the faults' time. This is under the two hours within which the project's CI must finish, but over the 30 minutes aimed at. The last two CI runs that landed took 3652 s and 6579 s. The clean-clone CI runs of commits 4d04031 (2026-12-25, 2 hours 9 minutes), 1c4d9e6 (2026-12-25 22:51 to 2026-12-26 00:55 UTC, 2 hours 3 minutes) and 715b8b5 (2026-12-26 13:18 to 15:41 UTC, 2 hours 23 minutes) took longer than two hours (section "Sign-off CI over its two hours"). The run of 715b8b5 and the run of 9c72c0f ended with the same verdicts: the integrator in SIGNOFF PASS, and the adc configuration in SIGNOFF OPEN with wakeup_error and model_agreement as its only misses, both on the pending list, and every planted fault caught.

@@ -58,8 +58,8 @@ Findings on the plan
    * - R9
      - The benches did not fit the CI time.
      - Fatal
-     - The transistor DC points run once a corner in ``adc_dc``, and the mismatch runs use block decks only.
-     - One whole sign-off run, timed and recorded in the design notes.
+     - The transistor DC points run once a corner in ``adc_dc``, and the mismatch runs use block decks only. After clean-clone CI runs of over two hours, the transfer deck and the whole-ADC runs solve with KLU, and the integrator's sign-off runs beside the adc configuration's faults.
+     - One whole sign-off run, timed and recorded in the design notes: the clean-clone CI run of commit 9c72c0f took 5732 s.
    * - R10
      - A strobe 3 ns after integration ends sees the hold transient, about 0.9 LSB at the bit-2 threshold at ss_cold.
      - Minor
@@ -172,7 +172,7 @@ The first transistor circuit was read as a designer would at a design review: it
      - The VCMI reference's pnp stopped whole-ADC runs with "timestep too small".
      - Minor
      - A 2 pF capacitor on the pnp's emitter keeps it from following the mirror gate, which had tripped ngspice's BJT convergence test.
-     - Not fixed, and listed as open in the pending list. The stall came back at tt in ``adc_wake`` on 2026-12-25, at the same time in every copy of the deck at reltol 1e-3, and moved when CE or the shunt was taken out, so it is a numerical fragility that CE does not cure (design notes). A pnp model without its internal resistances, a looser abstol, a pivot threshold of 0.1 and the KLU solver each moved the stall or passed one deck, but KLU stopped the tt deck at the same moment as Sparse, and a time step capped at 1 ns passed ss_cold and tt but stopped ff_hot at 8.92 us, so none is a cure. The runner's repeat at reltol 1e-4 went through and stays as the recorded fallback, and every repeat keeps its first log.
+     - Not fixed, and listed as open in the pending list. The stall came back at tt in ``adc_wake`` on 2026-12-25, at the same time in every copy of the deck at reltol 1e-3, and moved when CE or the shunt was taken out, so it is a numerical fragility that CE does not cure (design notes). A pnp model without its internal resistances, a looser abstol, a pivot threshold of 0.1 and the KLU solver each moved the stall or passed one deck, but KLU stopped the tt deck at the same moment as Sparse, and a time step capped at 1 ns passed ss_cold and tt but stopped ff_hot at 8.92 us, so none is a cure. On 2026-12-26 KLU stopped one of the 26 first-attempt decks of a CI run, where Sparse had stopped two, so the runs now solve with KLU first and repeat a stopped run with gmin at 1e-11, then with Sparse at reltol 1e-4, and every repeat keeps the stopped log.
    * - F10
      - DC, OTA-offset and model figures were quoted as the converter's, but come from the first conversions after PD is released.
      - Minor
