@@ -420,4 +420,4 @@ The whole-ADC benches simulate the extracted core, which roughly doubles their t
      - 11 to 14 CPU seconds at the crossings
      - the switch stress, run by ``make sw_boot`` and the tests
 
-The clean-clone CI run of commit 9c72c0f took 5732 s in all, of which the adc configuration's rows took 3516 s and its faults 2150 s; ``adc_dc`` at ss_cold, with its stopped first attempt, was the longest run of the rows, and the share-switch fault's ten model samples, two at a time, made up the faults' time. This is under the two hours within which the project's CI must finish, but over the 30 minutes aimed at. The last two CI runs that landed took 3652 s and 6579 s. The clean-clone CI runs of commits 4d04031 (2026-12-25, 2 hours 9 minutes), 1c4d9e6 (2026-12-25 22:51 to 2026-12-26 00:55 UTC, 2 hours 3 minutes) and 715b8b5 (2026-12-26 13:18 to 15:41 UTC, 2 hours 23 minutes) took longer than two hours (section "Sign-off CI over its two hours"). The run of 715b8b5 and the run of 9c72c0f ended with the same verdicts: the integrator in SIGNOFF PASS, and the adc configuration in SIGNOFF OPEN with wakeup_error and model_agreement as its only misses, both on the pending list, and every planted fault caught.
+The clean-clone CI run of commit 9c72c0f took 5732 s, under the two hours within which the project's CI must finish but over the 30 minutes aimed at; the section "Sign-off CI over its two hours" gives its parts and the earlier runs that took longer. ``adc_dc`` at ss_cold, with its stopped first attempt, was the longest run of the adc rows, and the share-switch fault's ten model samples, two at a time, made up the faults' time. That run ended as the run of 715b8b5 had: the integrator in SIGNOFF PASS, and the adc configuration in SIGNOFF OPEN with wakeup_error and model_agreement as its only misses, both on the pending list, and every planted fault caught. The last two CI runs that landed took 3652 s and 6579 s.
