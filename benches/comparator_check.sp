@@ -29,7 +29,12 @@ CLM outm 0 5f
 
 .control
 save v(avdd) v(dvdd) v(clk) v(outp) v(outm) v(dif) i(vdd) i(vddd) v(xdut.y1) v(xdut.y2)
-tran 0.1n 13.95u
+* print every 0.1 ns, with steps of up to 0.5 ns between the decisions
+* With the default cap of 0.1 ns most steps were set by the cap. In ss_cold
+* mismatch sample 3 a 0.5 ns cap moved the delay by 0.001 ns and one flip of
+* the ramp by one strobe (0.09 mV of offset, under the ramp's 0.2 mV step),
+* and took 34 CPU seconds against 85 (2026-12-27).
+tran 0.1n 13.95u 0 0.5n
 
 * measure the levels
 meas tran vdd_now find v(avdd) at=10n

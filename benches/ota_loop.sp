@@ -3,9 +3,6 @@ ota_loop OTA and CMFB loop gain of the integrator core, broken at its output por
 * The drawn core's deck is made from this one by tools/core_deck.py, which leaves
 * out the lines between *> NAME and *< NAME and takes in the *core: lines.
 
-* The operating point needs more Newton iterations than the default allows.
-.option itl1=1000
-
 * solve the whole deck with KLU
 * At ff 105 C with AVDD at 1.08 V, Sparse 1.3 gave no figure within the bench's
 * 30 minutes once each operating point had fallen back to a transient one; KLU,
@@ -16,6 +13,14 @@ ota_loop OTA and CMFB loop gain of the integrator core, broken at its output por
 *> solver
 .option klu
 *< solver
+
+* Newton's method keeps ngspice's default of 100 iterations before gmin stepping.
+* With 1000, each operating point of the whole loop that gmin stepping solved in
+* the end first spent its 1000 failing iterations, about half of the deck's time,
+* and with the default the figures came out the same at tt, ss_cold and ff_hot
+* (2026-12-27). The drawn core's deck, solved by Sparse, keeps 1000: with 100 its
+* stepping failed more often at ss_cold and fell back to transients.
+*core: .option itl1=1000
 
 .param vcmlevel=0.6 vcmilevel=0.2 vrefhalf=0.26
 
@@ -196,6 +201,9 @@ set worst_pm = 180
 set worst_cm_pm = 180
 set worst_gain = 200
 
+* loops to break: the model's deck keeps the differential one alone
+set modes = ( differential common )
+
 * nodes whose settled levels are handed to the Newton solve
 set guessed = ( ibn_ota ibp_cmfb ibp_ota vcmi fbm fbp outm outp )
 set guessed = ( $guessed xint.gam xint.gap xint.sm xint.sp xint.vcmfb xint.xcmfb.biasn xint.xcmfb.mirror xint.xcmfb.sense )
@@ -261,9 +269,11 @@ foreach level $levels
       * settle by a transient operating point, then solve from the settled levels
       * Newton's method from the nodesets failed once in autozero on the extracted core at
       * ff 105 C with 1.08 V, so the transient stays behind gmin and source stepping there.
+      * The settling transient steps by 50 ns, not 10 ns, since the Newton solve from its
+      * levels needs no more (design notes, "Sign-off CI over its two hours").
       strcmp settling $pass settle
       if $settling = 0
-        optran 0 0 0 10n 20u 0
+        optran 0 0 0 50n 20u 0
       else
         optran 1 1 1 10n 20u 0
       end
@@ -313,38 +323,39 @@ foreach level $levels
       quit 1
     end
 
-    * inject voltage and current, differential and common mode
-    alter @vprobep[acmag] = 1
-    alter @vprobem[acmag] = 1
-    alter @vprobem[acphase] = 180
-    ac dec 20 100 2g
-    set vdiff = $curplot
-    alter @vprobem[acphase] = 0
-    ac dec 20 100 2g
-    set vcommon = $curplot
-    alter @vprobep[acmag] = 0
-    alter @vprobem[acmag] = 0
-    alter @iinjectp[acmag] = 1
-    alter @iinjectm[acmag] = 1
-    alter @iinjectm[acphase] = 180
-    ac dec 20 100 2g
-    set idiff = $curplot
-    alter @iinjectm[acphase] = 0
-    ac dec 20 100 2g
-    set icommon = $curplot
-    alter @iinjectp[acmag] = 0
-    alter @iinjectm[acmag] = 0
-
     * Middlebrook's voltage and current loop gains give the return ratio
     * T = (Tv Ti - 1)/(Tv + Ti + 2) with no assumption on either side's loading.
-    foreach mode differential common
+    * Each mode injects a voltage, then a current, at both output ports, in
+    * opposite phases for the differential loop and in phase for the common one.
+    foreach mode $modes
       strcmp differs $mode differential
       if $differs = 0
-        let vx = ({$vdiff}.v(outp)-{$vdiff}.v(outm))/2
-        let ix = ({$idiff}.i(vprobep)-{$idiff}.i(vprobem))/2
+        set phase = 180
       else
-        let vx = ({$vcommon}.v(outp)+{$vcommon}.v(outm))/2
-        let ix = ({$icommon}.i(vprobep)+{$icommon}.i(vprobem))/2
+        set phase = 0
+      end
+      alter @vprobep[acmag] = 1
+      alter @vprobem[acmag] = 1
+      alter @vprobem[acphase] = $phase
+      ac dec 20 100 2g
+      set vplot = $curplot
+      alter @vprobep[acmag] = 0
+      alter @vprobem[acmag] = 0
+      alter @vprobem[acphase] = 0
+      alter @iinjectp[acmag] = 1
+      alter @iinjectm[acmag] = 1
+      alter @iinjectm[acphase] = $phase
+      ac dec 20 100 2g
+      set iplot = $curplot
+      alter @iinjectp[acmag] = 0
+      alter @iinjectm[acmag] = 0
+      alter @iinjectm[acphase] = 0
+      if $differs = 0
+        let vx = ({$vplot}.v(outp)-{$vplot}.v(outm))/2
+        let ix = ({$iplot}.i(vprobep)-{$iplot}.i(vprobem))/2
+      else
+        let vx = ({$vplot}.v(outp)+{$vplot}.v(outm))/2
+        let ix = ({$iplot}.i(vprobep)+{$iplot}.i(vprobem))/2
       end
       let tv = -vx/(vx+1)
       let ti = -(1+ix)/ix
@@ -405,7 +416,13 @@ end
 
 * worst of the configurations
 echo "dc_gain_db = $worst_gain"
-echo "pm_deg = $worst_pm"
-echo "cm_pm_deg = $worst_cm_pm"
+foreach mode $modes
+  strcmp differs $mode differential
+  if $differs = 0
+    echo "pm_deg = $worst_pm"
+  else
+    echo "cm_pm_deg = $worst_cm_pm"
+  end
+end
 .endc
 .end

@@ -1,8 +1,11 @@
 ota_offset OTA offset before and after autozero in the integrator's autozero loop
 
-* allow more Newton iterations for the power-down operating point
-* At ss_cold the default limit ends in a transient operating point instead.
-.option itl1=1000
+* Newton's method keeps ngspice's default of 100 iterations for the power-down
+* operating point. With 1000, mismatch samples 5 and 26 at tt failed all of them
+* before gmin stepping found the point, and with the default they gave the same
+* figures in 77 CPU seconds against 126 (2026-12-27). An earlier run at ss_cold
+* found that point by a transient operating point with the default; the sign-off
+* runs this bench at tt alone.
 
 * solve with KLU
 * In mismatch sample 26 at tt, Sparse 1.3 needed source stepping for the
@@ -147,7 +150,11 @@ xw_ac s_ac 0 cparasitic C=40f
 
 .control
 save v(xint.sp) v(xint.sm) v(outp) v(outm)
-tran 1n $&tstop
+* print every 1 ns, with steps of up to 5 ns where the core is quiet
+* With the default cap of 1 ns most steps were set by the cap. In mismatch
+* samples 5 and 26 at tt a 5 ns cap moved no offset by more than 0.04 uV, and
+* sample 5 took 124 CPU seconds against 223 (2026-12-27).
+tran 1n $&tstop 0 5n
 
 * form the input and output differentials
 let vin = v(xint.sp) - v(xint.sm)

@@ -1,6 +1,10 @@
 transfer input gain and first DAC step of the integrator core
 
-.option itl1=1000
+* Newton's method keeps ngspice's default of 100 iterations for the power-down
+* operating point. With 1000 it failed all of them before gmin stepping found
+* the point, in about half of the deck's time. In ss_cold mismatch sample 3 the
+* default gave the same figures, and copies at tt and ff_hot gave the figures of
+* the last CI run to four digits (2026-12-27, steps capped at 2 ns in all three).
 
 * solve with KLU
 * This deck runs in the model bench for every mismatch sample and in adc_dc for
@@ -193,6 +197,10 @@ foreach level 0.25 -0.25
     echo "running vin = $level V"
     alterparam vin = $level
     reset
+    * steps stay capped at 1 ns
+    * A 2 ns cap moved the share ratio of ss_cold mismatch samples 1 to 4 by up to
+    * 1.6e-5, and a 5 ns cap that of sample 3 by 9e-5, against ratios 5e-5 to
+    * 2.3e-4 above one half (2026-12-27).
     tran 1n $&tstop
 
     * form the differentials

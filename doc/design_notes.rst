@@ -366,6 +366,10 @@ The clean-clone CI runs of commits 4d04031, 1c4d9e6 and 715b8b5 took 2 h 9 min, 
 
 Fix (commit 9c72c0f): the transfer deck solves with KLU, which took 194 CPU seconds against 434 for a copy at tt and gave the same gain, step and share ratios to five digits at every corner and in a mismatch sample. The whole-ADC runs solve with KLU first (314 against 380 CPU seconds for the first 6.4 us of ``adc_dc`` at tt) and repeat a stopped run with gmin raised, then at reltol 1e-4 (section "VCMI reference's pnp stalled the whole-ADC runs"). ``make signoff`` starts the integrator's sign-off once the adc run has begun its faults, or has ended, so that it uses the cores that the faults leave idle. No bench, limit or circuit changed otherwise. The clean-clone CI run of commit 9c72c0f then took 1 hour 36 minutes (5732 s, 2026-12-26 21:52 to 23:28 UTC) and ended with ci_rc=0: the adc configuration's rows took 3516 s and its faults 2150 s, and the integrator's rows took 774 s beside those faults. Its first attempts stopped in ``adc_dc`` at ss_cold and in the first preset run of ``adc_wake`` at ss_cold, and both repeats with gmin raised went through.
 
+The landing CI run of commit bbeb203, whose code equals that of 9c72c0f, then did not finish within the two hours. The part of its log that came back ends where ``make signoff`` was stopped, before the sign-off prints anything, so which runs set its length was not seen. A slower machine would do it: on 2026-12-27 the same decks took 1.4 to 1.9 times as long here as in the run of 2026-12-26 (the transfer deck of ss_cold mismatch sample 3 took 323 CPU seconds against 225 s of wall time under full load). So would a repeat that stops again, which the sign-off's fallbacks pay for with a run at reltol 1e-4.
+
+Fix: the block decks stop paying for steps and iterations that set no figure. Copies of the CI run's decks were run by hand (2026-12-27) with and without each change. (1) ``ota_offset`` capped its steps at the default 1 ns and ``comparator_check`` at 0.1 ns, and most steps were set by the cap: with caps of 5 ns and 0.5 ns, mismatch samples 5 and 26 of ``ota_offset`` moved no offset by more than 0.04 uV, and ``comparator_check`` in ss_cold sample 3 moved its delay by 0.001 ns and its offset by 0.09 mV, under the 0.2 mV step of its ramp. The transfer deck keeps its cap of 1 ns, since a 2 ns cap moved the share ratio of ss_cold mismatch samples 1 to 4 by up to 1.6e-5, and 5 ns that of sample 3 by 9e-5, against ratios 5e-5 to 2.3e-4 above one half. (2) ``ota_loop``, ``transfer`` and ``ota_offset`` allowed 1000 Newton iterations, and every operating point that gmin stepping solved in the end first spent all of them, up to half of each deck's time; with ngspice's default of 100 the figures were the same, in ``ota_loop`` at every corner on the whole loop, and in the transfer deck in ss_cold sample 3, while copies at tt and ff_hot gave the last CI run's figures to four digits (these three with steps capped at 2 ns). The noise decks keep 1000, without which their operating point falls back to a transient one, and so does the drawn core's loop deck, whose stepping failed more often at ss_cold with 100 and fell back to transients. (3) ``ota_loop`` settles by a transient of 50 ns steps instead of 10 ns. (4) In ``ota_loop`` each loop's two AC runs follow one another, so that the model's loop deck breaks the differential loop alone, since the model reads no common-mode figure. With (2) to (4), every figure of ``ota_loop`` at tt, ss_cold and ff_hot, on the whole loop and on the drawn core, came out as in the CI run of 9c72c0f to six digits, but for the drawn core at ss_cold, where the phase margin of configuration first at the low bias moved from 78.711 to 78.709 deg. The model's transfer deck with a 2 ns cap went from 249 to 113 CPU seconds and its loop deck from 200 to 65 in ss_cold sample 3, and mismatch sample 5 of ``ota_offset`` from 223 to 78.
+
 Run times
 ---------
 

@@ -21,8 +21,9 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 # sample deck found no operating point.
 NOISE_TEMP_C = 105.0
 
-# the model needs the OTA's gain and crossover in integration alone
-LOOP_INTEGRATE = [("foreach config integrate hold autozero first", "  foreach config integrate")]
+# the model needs the OTA's gain and differential crossover in integration alone
+LOOP_INTEGRATE = [("foreach config integrate hold autozero first", "  foreach config integrate"),
+                  ("set modes = ( differential common )", "set modes = ( differential )")]
 FAILURES = ("error:", "aborted", "timestep too small", "no such", "no matching", "fatal")
 
 
