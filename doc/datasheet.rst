@@ -117,7 +117,7 @@ Characteristics
 
 The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, ss devices, wcs passives) and ff_hot (1.32 V, 105 C, ff devices, bcs passives). Minimum and Maximum span the corners that the row is run at, and Typical is the tt figure. A single figure goes in the column that the specification limits. A dash means that no figure is quoted for that column.
 
-The Source column says what was simulated. Extracted core means the whole ADC with the integrator core and the comparator filter from their extracted layouts, and the bias cell and the comparator as schematics. Schematic means the OTA, CMFB, bias cell and comparator as schematics with the extracted filter. The sign-off run is the clean-clone CI run of commit 9c72c0f (``.ci/run``, 2026-12-26 21:52 to 23:28 UTC), which makes ``signoff run signoff/adc.toml`` (SIGNOFF OPEN) and ``signoff run signoff/integrator.toml`` (SIGNOFF PASS). Later commits change only documents. The noise rows are run at 105 C with the process and supply of each corner, and their figures are estimates from .noise, because ngspice has no periodic noise analysis.
+The Source column says what was simulated. Extracted core means the whole ADC with the integrator core and the comparator filter from their extracted layouts, and the bias cell and the comparator as schematics. Schematic means the OTA, CMFB, bias cell and comparator as schematics with the extracted filter. The sign-off run is the clean-clone CI run of commit de73e57 (``.ci/run``, 2026-12-27 04:16 to 05:28 UTC), which makes ``signoff run signoff/adc.toml`` (SIGNOFF OPEN) and ``signoff run signoff/integrator.toml`` (SIGNOFF PASS). Later commits change only documents. The noise rows are run at 105 C with the process and supply of each corner, and their figures are estimates from .noise, because ngspice has no periodic noise analysis.
 
 .. list-table::
    :header-rows: 1
@@ -294,21 +294,21 @@ The Source column says what was simulated. Extracted core means the whole ADC wi
      - at least 56 dB (58 dB stretch)
      - 57.72 dB (sample 6; misses the 58 dB stretch target)
      - -
-     - 59.27 dB
+     - 59.26 dB
      - model
      - sign-off run, model, ss_cold
    * - Model ENOB, same input and residual
      - reported
      - 9.296
      - -
-     - 9.553
+     - 9.552
      - model
      - sign-off run, model, ss_cold
    * - Model SFDR, same input and residual
      - reported
      - 73.55 dB
      - -
-     - 83.72 dB
+     - 83.70 dB
      - model
      - sign-off run, model, ss_cold
    * - Model DNL, code density of a ramp, same residual

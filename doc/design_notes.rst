@@ -368,12 +368,12 @@ Fix (commit 9c72c0f): the transfer deck solves with KLU, which took 194 CPU seco
 
 The landing CI run of commit bbeb203, whose code equals that of 9c72c0f, then did not finish within the two hours. The part of its log that came back ends where ``make signoff`` was stopped, before the sign-off prints anything, so which runs set its length was not seen. A slower machine would do it: on 2026-12-27 the same decks took 1.4 to 1.9 times as long here as in the run of 2026-12-26 (the transfer deck of ss_cold mismatch sample 3 took 323 CPU seconds against 225 s of wall time under full load). So would a repeat that stops again, which the sign-off's fallbacks pay for with a run at reltol 1e-4.
 
-Fix: the block decks stop paying for steps and iterations that set no figure. Copies of the CI run's decks were run by hand (2026-12-27) with and without each change. (1) ``ota_offset`` capped its steps at the default 1 ns and ``comparator_check`` at 0.1 ns, and most steps were set by the cap: with caps of 5 ns and 0.5 ns, mismatch samples 5 and 26 of ``ota_offset`` moved no offset by more than 0.04 uV, and ``comparator_check`` in ss_cold sample 3 moved its delay by 0.001 ns and its offset by 0.09 mV, under the 0.2 mV step of its ramp. The transfer deck keeps its cap of 1 ns, since a 2 ns cap moved the share ratio of ss_cold mismatch samples 1 to 4 by up to 1.6e-5, and 5 ns that of sample 3 by 9e-5, against ratios 5e-5 to 2.3e-4 above one half. (2) ``ota_loop``, ``transfer`` and ``ota_offset`` allowed 1000 Newton iterations, and every operating point that gmin stepping solved in the end first spent all of them, up to half of each deck's time; with ngspice's default of 100 the figures were the same, in ``ota_loop`` at every corner on the whole loop, and in the transfer deck in ss_cold sample 3, while copies at tt and ff_hot gave the last CI run's figures to four digits (these three with steps capped at 2 ns). The noise decks keep 1000, without which their operating point falls back to a transient one, and so does the drawn core's loop deck, whose stepping failed more often at ss_cold with 100 and fell back to transients. (3) ``ota_loop`` settles by a transient of 50 ns steps instead of 10 ns. (4) In ``ota_loop`` each loop's two AC runs follow one another, so that the model's loop deck breaks the differential loop alone, since the model reads no common-mode figure. With (2) to (4), every figure of ``ota_loop`` at tt, ss_cold and ff_hot, on the whole loop and on the drawn core, came out as in the CI run of 9c72c0f to six digits, but for the drawn core at ss_cold, where the phase margin of configuration first at the low bias moved from 78.711 to 78.709 deg. The model's transfer deck with a 2 ns cap went from 249 to 113 CPU seconds and its loop deck from 200 to 65 in ss_cold sample 3, and mismatch sample 5 of ``ota_offset`` from 223 to 78.
+Fix: the block decks stop paying for steps and iterations that set no figure. Copies of the CI run's decks were run by hand (2026-12-27) with and without each change. (1) ``ota_offset`` capped its steps at the default 1 ns and ``comparator_check`` at 0.1 ns, and most steps were set by the cap: with caps of 5 ns and 0.5 ns, mismatch samples 5 and 26 of ``ota_offset`` moved no offset by more than 0.04 uV, and ``comparator_check`` in ss_cold sample 3 moved its delay by 0.001 ns and its offset by 0.09 mV, under the 0.2 mV step of its ramp. The transfer deck keeps its cap of 1 ns, since a 2 ns cap moved the share ratio of ss_cold mismatch samples 1 to 4 by up to 1.6e-5, and 5 ns that of sample 3 by 9e-5, against ratios 5e-5 to 2.3e-4 above one half. (2) ``ota_loop``, ``transfer`` and ``ota_offset`` allowed 1000 Newton iterations, and every operating point that gmin stepping solved in the end first spent all of them, up to half of each deck's time; with ngspice's default of 100 the figures were the same, in ``ota_loop`` at every corner on the whole loop, and in the transfer deck in ss_cold sample 3, while copies at tt and ff_hot gave the last CI run's figures to four digits (these three with steps capped at 2 ns). The noise decks keep 1000, without which their operating point falls back to a transient one, and so does the drawn core's loop deck, whose stepping failed more often at ss_cold with 100 and fell back to transients. (3) ``ota_loop`` settles by a transient of 50 ns steps instead of 10 ns. (4) In ``ota_loop`` each loop's two AC runs follow one another, so that the model's loop deck breaks the differential loop alone, since the model reads no common-mode figure. With (2) to (4), every figure of ``ota_loop`` at tt, ss_cold and ff_hot, on the whole loop and on the drawn core, came out as in the CI run of 9c72c0f to six digits, but for the drawn core at ss_cold, where the phase margin of configuration first at the low bias moved from 78.711 to 78.709 deg. The model's transfer deck with a 2 ns cap went from 249 to 113 CPU seconds and its loop deck from 200 to 65 in ss_cold sample 3, and mismatch sample 5 of ``ota_offset`` from 223 to 78. The clean-clone CI run of commit de73e57 then took 1 hour 12 minutes (4313 s, 2026-12-27 04:16 to 05:28 UTC) and ended with ci_rc=0: the adc configuration's rows took 2551 s and its faults 1701 s, and the integrator's rows took 654 s beside those faults. Its first attempts stopped at the same two places as in the run of 9c72c0f, and both repeats with gmin raised went through. Against the run of 9c72c0f, the figures of both configurations moved only in the OTA offset's 3-sigma bands (by under 0.05 uV) and in five of the model's ten samples (SNDR by 0.01 dB, SFDR by up to 0.8 dB, DNL and INL by up to 0.016 LSB), which put its best SNDR, ENOB and SFDR at 59.26 dB, 9.552 and 83.70 dB against 59.27 dB, 9.553 and 83.72 dB.
 
 Run times
 ---------
 
-The whole-ADC benches simulate the extracted core, which roughly doubles their time, and a run that stops on the VCMI reference's pnp is repeated. The wall times below come from the clean-clone CI run of commit 9c72c0f (2026-12-26, 8 cores), read from the times of each run's files. Eight simulations shared the cores while the adc configuration's rows ran, and the integrator's rows ran beside the adc configuration's faults. Every ngspice run is single-threaded, so each figure is an upper bound of the run's CPU time. The crossing runs' CPU times, measured with GNU time, are in ``build/crossings/summary.txt``.
+The whole-ADC benches simulate the extracted core, which roughly doubles their time, and a run that stops on the VCMI reference's pnp is repeated. The wall times below come from the clean-clone CI run of commit de73e57 (2026-12-27, 8 cores), read from the times of each run's files. Eight simulations shared the cores while the adc configuration's rows ran, and the integrator's rows ran beside the adc configuration's faults. Every ngspice run is single-threaded, so each figure is an upper bound of the run's CPU time. The crossing runs' CPU times, measured with GNU time, are in ``build/crossings/summary.txt``.
 
 .. list-table::
    :header-rows: 1
@@ -382,46 +382,46 @@ The whole-ADC benches simulate the extracted core, which roughly doubles their t
      - Seconds
      - What one run simulates
    * - adc_dc
-     - 1946 at tt, 2918 at ss_cold (the first attempt stopped after 1011 s and the repeat with gmin raised went through), 2020 at ff_hot, each with the model's block decks, which took 474 to 532
+     - 1591 at tt, 2488 at ss_cold (the first attempt stopped after 902 s and the repeat with gmin raised went through), 1663 at ff_hot, each with the model's block decks, which took 333 to 362
      - wake-up wait and ten conversions (22.6 us)
    * - adc_wake
-     - 1541 at tt, 1591 at ss_cold (one preset run stopped and was repeated), 1624 at ff_hot, of which the first run took 833 to 914
+     - 1314 at tt, 1318 at ss_cold (one preset run stopped and was repeated), 1386 at ff_hot, of which the first run took 720 to 805
      - wake-up wait and six conversions, then up to three runs of one conversion from the fixed point of CS
    * - adc_offset
-     - 195 to 223 a sample, ten samples at tt
+     - 165 to 202 a sample, ten samples at tt
      - wake-up wait and one conversion, one mismatch sample
    * - adc_pd
-     - 62 (ff_hot, its only corner)
+     - 47 (ff_hot, its only corner)
      - 3 us in power-down
    * - ota_loop, whole ADC
-     - 648 at ff_hot, 849 at ss_cold, 824 at tt
+     - 296 at ff_hot, 415 at ss_cold, 380 at tt
      - AC loop gains in four configurations, each first settled by a transient
    * - ota_loop, drawn core
-     - 287 at ff_hot, 770 at ss_cold, 664 at tt
+     - 214 at ff_hot, 651 at ss_cold, 513 at tt
      - the same at two bias levels
    * - halving
-     - 46 to 58
+     - 50 to 63
      - the first share of a conversion on the drawn core
    * - ota_offset
-     - 161 to 186 a sample, 30 samples at tt
+     - 69 to 103 a sample, 30 samples at tt
      - the autozero loop over 6.4 us, one mismatch sample
    * - noise
-     - 81 to 101
+     - 88 to 100
      - the .noise runs of every event at 105 C
    * - bias_start
-     - 4 to 6
+     - 6 to 7
      - release, supply ramp and PD pulse
    * - model
-     - 404 to 489 a sample at ss_cold, of which the transfer deck took about 235
+     - 328 to 360 a sample at ss_cold, of which the transfer deck took 186 to 232
      - the block decks of one mismatch sample, then the model's tone and ramp in under a second
    * - logic
      - under 1
      - the sequencer's testbench and reset test in Icarus
    * - flow
-     - 78
+     - 73
      - the stock OpenROAD flow of the sequencer and its timing at each corner
    * - sw_boot
      - 11 to 14 CPU seconds at the crossings
      - the switch stress, run by ``make sw_boot`` and the tests
 
-The clean-clone CI run of commit 9c72c0f took 5732 s, under the two hours within which the project's CI must finish but over the 30 minutes aimed at; the section "Sign-off CI over its two hours" gives its parts and the earlier runs that took longer. ``adc_dc`` at ss_cold, with its stopped first attempt, was the longest run of the adc rows, and the share-switch fault's ten model samples, two at a time, made up the faults' time. That run ended as the run of 715b8b5 had: the integrator in SIGNOFF PASS, and the adc configuration in SIGNOFF OPEN with wakeup_error and model_agreement as its only misses, both on the pending list, and every planted fault caught. The last two CI runs that landed took 3652 s and 6579 s.
+The clean-clone CI run of commit de73e57 took 4313 s, under the two hours within which the project's CI must finish but over the 30 minutes aimed at; the section "Sign-off CI over its two hours" gives its parts and the earlier runs that took longer. ``adc_dc`` at ss_cold, with its stopped first attempt, was the longest run of the adc rows, and the share-switch fault's ten model samples, two at a time, made up the faults' time. That run ended as the runs of 715b8b5 and 9c72c0f had: the integrator in SIGNOFF PASS, and the adc configuration in SIGNOFF OPEN with wakeup_error and model_agreement as its only misses, both on the pending list, and every planted fault caught. The last two CI runs that landed took 3652 s and 6579 s, and the landing run of bbeb203 did not finish within two hours.

@@ -58,8 +58,8 @@ Findings on the plan
    * - R9
      - The benches did not fit the CI time.
      - Fatal
-     - The transistor DC points run once a corner in ``adc_dc``, and the mismatch runs use block decks only. After clean-clone CI runs of over two hours, the transfer deck and the whole-ADC runs solve with KLU, and the integrator's sign-off runs beside the adc configuration's faults.
-     - One whole sign-off run, timed and recorded in the design notes: the clean-clone CI run of commit 9c72c0f took 5732 s.
+     - The transistor DC points run once a corner in ``adc_dc``, and the mismatch runs use block decks only. After clean-clone CI runs of over two hours, the transfer deck and the whole-ADC runs solve with KLU, the integrator's sign-off runs beside the adc configuration's faults, and the block decks keep ngspice's default Newton iterations and cap their steps no finer than their figures need.
+     - One whole sign-off run, timed and recorded in the design notes: the clean-clone CI run of commit de73e57 took 4313 s on 8 cores. The run pinned to 2 cores was not made: its run folders add up to 24204 s of single-core runs, at least 3.4 hours on 2 cores, for which no session here had room.
    * - R10
      - A strobe 3 ns after integration ends sees the hold transient, about 0.9 LSB at the bit-2 threshold at ss_cold.
      - Minor

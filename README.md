@@ -20,7 +20,7 @@ boxwood-sar is a 10-bit, 500 kS/s successive-approximation ADC for an industrial
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 9c72c0f (`.ci/run`, 2026-12-26 21:52 to 23:28 UTC). That run makes `signoff run signoff/adc.toml`, in which every whole-ADC bench simulates the extracted core and the extracted comparator filter and which ended in SIGNOFF OPEN, and `signoff run signoff/integrator.toml`, which ended in SIGNOFF PASS. Later commits change only documents. A row that names another run comes from that run. Each CI run prints every figure again, and `build/signoff/*/spec/table.md` keeps them. Rows that are not met and parts that are not built yet are listed in `signoff/pending`. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, ss devices, wcs passives) and ff_hot (1.32 V, 105 C, ff devices, bcs passives).
+The figures below come from the clean-clone CI run of commit de73e57 (`.ci/run`, 2026-12-27 04:16 to 05:28 UTC). That run makes `signoff run signoff/adc.toml`, in which every whole-ADC bench simulates the extracted core and the extracted comparator filter and which ended in SIGNOFF OPEN, and `signoff run signoff/integrator.toml`, which ended in SIGNOFF PASS. Later commits change only documents. A row that names another run comes from that run. Each CI run prints every figure again, and `build/signoff/*/spec/table.md` keeps them. Rows that are not met and parts that are not built yet are listed in `signoff/pending`. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, ss devices, wcs passives) and ff_hot (1.32 V, 105 C, ff devices, bcs passives).
 
 | Row | Specification | Result | Source, configuration, bench and corner |
 |---|---|---|---|
@@ -42,7 +42,7 @@ The figures below come from the clean-clone CI run of commit 9c72c0f (`.ci/run`,
 | OTA offset after the wake-up autozero and three averaging cycles, 3 sigma of 30 | within 0.5 mV | -0.111 to -0.046 mV (samples from -0.096 to -0.049 mV) | extracted core and filter, adc, ota_offset, tt, 30 samples |
 | Whole-ADC offset in the first conversion after PD is released (stretch) | within 12 LSB | -6.8 to +5.4 LSB (samples from -3.5 to +2.5 LSB) | extracted core and filter, adc, adc_offset, tt, 10 samples |
 | Bias start-up to 1 % | at most 1.5 us | 0.44 to 0.63 us, worst at ss_cold | schematic, adc, bias_start, tt, ss_cold and ff_hot |
-| Model SNDR, full-scale tone near Nyquist, ss_cold, residual offset of the first autozero after power-down | at least 56 dB (58 dB stretch) | 57.72 to 59.27 dB over ten mismatch samples (ENOB 9.296 to 9.553, SFDR 73.55 to 83.72 dB); the 58 dB stretch target is missed in sample 6 | model, its parameters from the block decks on the extracted core of each sample, adc, model, ss_cold, 10 samples |
+| Model SNDR, full-scale tone near Nyquist, ss_cold, residual offset of the first autozero after power-down | at least 56 dB (58 dB stretch) | 57.72 to 59.26 dB over ten mismatch samples (ENOB 9.296 to 9.552, SFDR 73.55 to 83.70 dB); the 58 dB stretch target is missed in sample 6 | model, its parameters from the block decks on the extracted core of each sample, adc, model, ss_cold, 10 samples |
 | Model codes against the transistors' on the eight DC points | at most 1.5 LSB | **2 LSB at ff_hot, not met** after three recorded attempts; 1 LSB at tt and ss_cold | model against adc_dc on the extracted core, adc, adc_dc, tt, ss_cold and ff_hot |
 | Failures of the sequencer's testbench, and unknown outputs in its reset test | 0 and 0 | 0 of 109 codes and every timing check, and 0 in 630 checks | RTL in Icarus, `make logic`, 2026-12-25 |
 | Routing violations, and setup and hold slack at 5 % derate | 0, and at least 0 ns | 0 violations, setup 19.820 ns (slow) and 20.350 ns (fast), hold 0.373 ns (slow) and 0.097 ns (fast) | routed sequencer, `make flow`, 2026-12-25 |
