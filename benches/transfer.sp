@@ -4,7 +4,8 @@ transfer input gain and first DAC step of the integrator core
 * operating point. With 1000 it failed all of them before gmin stepping found
 * the point, in about half of the deck's time. In ss_cold mismatch sample 3 the
 * default gave the same figures, and copies at tt and ff_hot gave the figures of
-* the last CI run to four digits (2026-12-27, steps capped at 2 ns in all three).
+* the CI run of commit 9c72c0f to four digits (2026-12-27, steps capped at 2 ns
+* in all three).
 
 * solve with KLU
 * This deck runs in the model bench for every mismatch sample and in adc_dc for

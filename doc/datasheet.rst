@@ -117,7 +117,7 @@ Characteristics
 
 The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, ss devices, wcs passives) and ff_hot (1.32 V, 105 C, ff devices, bcs passives). Minimum and Maximum span the corners that the row is run at, and Typical is the tt figure. A single figure goes in the column that the specification limits. A dash means that no figure is quoted for that column.
 
-The Source column says what was simulated. Extracted core means the whole ADC with the integrator core and the comparator filter from their extracted layouts, and the bias cell and the comparator as schematics. Schematic means the OTA, CMFB, bias cell and comparator as schematics with the extracted filter. The sign-off run is the clean-clone CI run of commit de73e57 (``.ci/run``, 2026-12-27 04:16 to 05:28 UTC), which makes ``signoff run signoff/adc.toml`` (SIGNOFF OPEN) and ``signoff run signoff/integrator.toml`` (SIGNOFF PASS). Later commits change only documents. The noise rows are run at 105 C with the process and supply of each corner, and their figures are estimates from .noise, because ngspice has no periodic noise analysis.
+The Source column says what was simulated. Extracted core means the whole ADC with the integrator core and the comparator filter from their extracted layouts, and the bias cell and the comparator as schematics. Schematic means the OTA, CMFB, bias cell and comparator as schematics with the extracted filter. The sign-off run is the clean-clone CI run of commit de73e57 (``.ci/run``, 2026-12-27 04:16 to 05:28 UTC), which makes ``signoff run signoff/adc.toml`` (SIGNOFF OPEN) and ``signoff run signoff/integrator.toml`` (SIGNOFF PASS). Later commits change only documents and comments. The noise rows are run at 105 C with the process and supply of each corner, and their figures are estimates from .noise, because ngspice has no periodic noise analysis.
 
 .. list-table::
    :header-rows: 1

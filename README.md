@@ -20,7 +20,7 @@ boxwood-sar is a 10-bit, 500 kS/s successive-approximation ADC for an industrial
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit de73e57 (`.ci/run`, 2026-12-27 04:16 to 05:28 UTC). That run makes `signoff run signoff/adc.toml`, in which every whole-ADC bench simulates the extracted core and the extracted comparator filter and which ended in SIGNOFF OPEN, and `signoff run signoff/integrator.toml`, which ended in SIGNOFF PASS. Later commits change only documents. A row that names another run comes from that run. Each CI run prints every figure again, and `build/signoff/*/spec/table.md` keeps them. Rows that are not met and parts that are not built yet are listed in `signoff/pending`. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, ss devices, wcs passives) and ff_hot (1.32 V, 105 C, ff devices, bcs passives).
+The figures below come from the clean-clone CI run of commit de73e57 (`.ci/run`, 2026-12-27 04:16 to 05:28 UTC). That run makes `signoff run signoff/adc.toml`, in which every whole-ADC bench simulates the extracted core and the extracted comparator filter and which ended in SIGNOFF OPEN, and `signoff run signoff/integrator.toml`, which ended in SIGNOFF PASS. Later commits change only documents and comments. A row that names another run comes from that run. Each CI run prints every figure again, and `build/signoff/*/spec/table.md` keeps them. Rows that are not met and parts that are not built yet are listed in `signoff/pending`. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, ss devices, wcs passives) and ff_hot (1.32 V, 105 C, ff devices, bcs passives).
 
 | Row | Specification | Result | Source, configuration, bench and corner |
 |---|---|---|---|
